@@ -1,0 +1,1 @@
+"""knitratio: ramp-time extraction, kit access and design tables for the ratiometric capacitance-to-time converter."""
