@@ -1,0 +1,214 @@
+import numpy as np
+import pytest
+
+from knitratio import ramps as extractor
+from knitratio.ramps import ExtractionError
+from synthetic import sequence, write
+
+SENSOR, REFERENCE = 1.6e-6, 3.6e-6
+FRAME = [False] * 4 + [True] * 4
+
+
+def frame_data(durations=None, **options):
+    durations = durations or [SENSOR] * 4 + [REFERENCE] * 4
+    return sequence(durations + [SENSOR], FRAME + [False], **options)
+
+
+def convert(tmp_path, columns, cref=12e-12, *extra):
+    write(tmp_path / "ramps.txt", columns)
+    (tmp_path / "cref.txt").write_text(f"cref = {cref:.6e}\n")
+    return extractor.main(["convert", str(tmp_path), "--sensor-pf", "5", *extra])
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line and not line.startswith("#")}
+
+
+# known answers
+
+def test_ratio_of_a_known_frame(tmp_path, capsys):
+    assert convert(tmp_path, frame_data()) == 0
+    found = figures(capsys)
+    assert found["ratio"] == pytest.approx(SENSOR / REFERENCE, rel=1e-4)
+    assert found["ratio_error_pct"] == pytest.approx((SENSOR / REFERENCE / (5.3 / 12) - 1) * 100, abs=0.02)
+    assert found["idd_ua"] == pytest.approx(9.0, rel=1e-3)
+    assert found["faulted_ramps"] == 0
+
+
+def test_unequal_ramps_are_averaged_per_capacitor(tmp_path, capsys):
+    durations = [1.5e-6, 1.7e-6, 1.6e-6, 1.6e-6, 3.5e-6, 3.7e-6, 3.6e-6, 3.6e-6]
+    assert convert(tmp_path, frame_data(durations)) == 0
+    assert figures(capsys)["ratio"] == pytest.approx(1.6 / 3.6, rel=1e-4)
+
+
+def test_swapped_capacitors_give_the_inverse(tmp_path, capsys):
+    columns = sequence([REFERENCE] * 4 + [SENSOR] * 4 + [REFERENCE], [False] * 4 + [True] * 4 + [False])
+    assert convert(tmp_path, columns) == 0
+    assert figures(capsys)["ratio"] == pytest.approx(REFERENCE / SENSOR, rel=1e-4)
+
+
+def test_edges_are_taken_at_half_the_instantaneous_supply(tmp_path):
+    # The release edge is 200 ns long at 1.0 V, so a fixed 0.6 V level would move each ramp by 20 ns.
+    columns = frame_data(vdd=1.0, rg_edge=200e-9)
+    found = extractor.ramps(extractor.read(write(tmp_path / "ramps.txt", columns)))
+    assert [ramp.time for ramp in found[:4]] == pytest.approx([SENSOR] * 4, abs=1e-10)
+
+
+def test_release_is_the_falling_edge_of_the_reset_drive(tmp_path):
+    found = extractor.ramps(extractor.read(write(tmp_path / "ramps.txt", frame_data())))
+    assert found[0].release == pytest.approx(1e-6, abs=1e-10)
+    assert found[0].end == pytest.approx(1e-6 + SENSOR, abs=1e-10)
+    assert [ramp.reference for ramp in found[:8]] == FRAME
+
+
+def test_mean_current_over_a_window():
+    time = np.linspace(0, 10e-6, 1001)
+    data = {"time": time, "i(vdd)": -np.where(time < 5e-6, 4e-6, 8e-6)}
+    assert extractor.mean_current(data, 0.0, 10e-6) == pytest.approx(6e-6, rel=1e-2)
+    assert extractor.mean_current(data, 5e-6, 10e-6) == pytest.approx(8e-6, rel=1e-2)
+
+
+# faults and timeouts
+
+def test_timed_out_ramp_is_reported_and_skipped(tmp_path, capsys):
+    durations = [SENSOR, None, SENSOR, SENSOR] + [REFERENCE] * 4 + [SENSOR] * 4 + [REFERENCE] * 4
+    columns = sequence(durations + [SENSOR], FRAME + FRAME + [False])
+    assert convert(tmp_path, columns) == 0
+    found = figures(capsys)
+    assert found["faulted_ramps"] == 1
+    assert found["ratio"] == pytest.approx(SENSOR / REFERENCE, rel=1e-4)
+
+
+def test_release_with_neither_end_fails(tmp_path):
+    columns = frame_data()
+    columns["v(fault)"][:] = 0.0
+    time = columns["time"]
+    inside = (time > 1e-6 + SENSOR - 5e-9) & (time < 1e-6 + SENSOR + 400e-9)
+    columns["v(xcore.cmp)"][inside] = 0.0
+    with pytest.raises(ExtractionError, match="neither"):
+        extractor.ramps(extractor.read(write(tmp_path / "ramps.txt", columns)))
+
+
+def test_short_reset_fails(tmp_path):
+    columns = frame_data(extra_resets=[(3, 250e-9)])
+    with pytest.raises(ExtractionError, match="lasts 250"):
+        extractor.ramps(extractor.read(write(tmp_path / "ramps.txt", columns)))
+
+
+def test_release_without_a_following_reset_fails(tmp_path):
+    columns = sequence([SENSOR], [False], stop=12e-6)
+    after = columns["time"] > 1.01e-6
+    columns["v(xcore.xswitches.rg)"][after] = 0.0
+    columns["v(xcore.cmp)"][:] = 0.0
+    with pytest.raises(ExtractionError, match="no end"):
+        extractor.ramps(extractor.read(write(tmp_path / "ramps.txt", columns)))
+
+
+# bad files
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ExtractionError, match="no such file"):
+        extractor.read(tmp_path / "ramps.txt")
+    assert extractor.main(["convert", str(tmp_path)]) == 1
+
+
+def test_truncated_file_fails(tmp_path):
+    path = write(tmp_path / "ramps.txt", frame_data(stop=30e-6), cut_rows=5000)
+    with pytest.raises(ExtractionError, match="before the run's stop"):
+        extractor.read(path, stop=30e-6)
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write(tmp_path / "ramps.txt", frame_data(), garble=100)
+    with pytest.raises(ExtractionError):
+        extractor.read(path)
+
+
+def test_missing_column_fails(tmp_path):
+    columns = frame_data()
+    del columns["v(fault)"]
+    with pytest.raises(ExtractionError, match="no column fault"):
+        extractor.read(write(tmp_path / "ramps.txt", columns))
+
+
+def test_missing_reference_capacitance_fails(tmp_path):
+    write(tmp_path / "ramps.txt", frame_data())
+    assert extractor.main(["convert", str(tmp_path)]) == 1
+
+
+def test_frame_with_a_fault_in_every_frame_fails():
+    found = [extractor.Ramp(index * 1e-6, None if index == 0 else index * 1e-6 + 1e-7, kind, index == 0)
+             for index, kind in enumerate(FRAME)]
+    with pytest.raises(ExtractionError, match="no whole frame"):
+        extractor.frame(found)
+
+
+# start-up
+
+def test_supply_that_only_touches_1v08(tmp_path, capsys):
+    # At ss_cold the source reaches 1.08 V at the very end of its 10 us rise, so t0 is the programmed crossing.
+    durations = [None, 1.70e-6, 1.62e-6, 1.6e-6] + [REFERENCE] * 4 + [SENSOR] * 4
+    columns = sequence(durations, FRAME + [False] * 4, vdd=1.08, first_release=11e-6,
+                       supply=lambda time: np.minimum(time / 10e-6, 1.0) * 1.08)
+    write(tmp_path / "ramps_rise.txt", columns)
+    (tmp_path / "t0_rise.txt").write_text("t0 = 1.000000e-05\n")
+    assert extractor.main(["startup", str(tmp_path), "--cases", "rise"]) == 0
+    # The second and third ramps are 6% and 1.2% long, so the fourth is the first good one.
+    fourth_end = 11e-6 + 8e-6 + 500e-9 + 1.70e-6 + 800e-9 + 1.62e-6 + 800e-9 + 1.6e-6
+    assert figures(capsys)["first_ramp_us"] == pytest.approx((fourth_end - 10e-6) * 1e6, abs=1e-3)
+
+
+def test_startup_reports_the_worst_case(tmp_path, capsys):
+    for case, first in (("fast", 1e-6), ("slow", 20e-6)):
+        columns = sequence([SENSOR] * 4 + [REFERENCE] * 4, FRAME, first_release=first)
+        write(tmp_path / f"ramps_{case}.txt", columns)
+        (tmp_path / f"t0_{case}.txt").write_text("0.0\n")
+    for order in (["fast", "slow"], ["slow", "fast"]):
+        assert extractor.main(["startup", str(tmp_path), "--cases", *order]) == 0
+        assert figures(capsys)["first_ramp_us"] == pytest.approx((20e-6 + SENSOR) * 1e6, abs=1e-3)
+
+
+def test_startup_without_t0_fails(tmp_path):
+    write(tmp_path / "ramps_rise.txt", frame_data())
+    assert extractor.main(["startup", str(tmp_path), "--cases", "rise"]) == 1
+
+
+# ratios across runs
+
+def write_ratio_case(folder, case, ratio_value):
+    durations = [ratio_value * REFERENCE] * 4 + [REFERENCE] * 4 + [ratio_value * REFERENCE]
+    write(folder / f"ramps_{case}.txt", sequence(durations, FRAME + [False]))
+
+
+def test_linearity_of_a_known_bow(tmp_path, capsys):
+    capacitances = [2, 4, 6, 8, 10, 12]
+    bow = {4: 0.0, 6: 0.002, 8: 0.0, 10: -0.001}
+    for capacitance in capacitances:
+        value = 0.1 + 0.08 * (capacitance - 2) + bow.get(capacitance, 0.0)
+        write_ratio_case(tmp_path, f"{capacitance}p", value)
+    cases = [f"{capacitance}p" for capacitance in capacitances]
+    assert extractor.main(["linearity", str(tmp_path), "--cases", *cases]) == 0
+    assert figures(capsys)["inl_pct_fs"] == pytest.approx(0.002 / 0.8 * 100, rel=2e-2)
+
+
+@pytest.mark.parametrize("shifts", [(0.001, 0.003), (0.003, 0.001)])
+def test_supply_shift_picks_the_worst_in_either_order(tmp_path, capsys, shifts):
+    for capacitance, shift in zip((2, 12), shifts):
+        base = 0.2 if capacitance == 2 else 1.0
+        write_ratio_case(tmp_path, f"{capacitance}p_1v08", base)
+        write_ratio_case(tmp_path, f"{capacitance}p_1v32", base * (1 + shift))
+    cases = ["2p_1v08", "2p_1v32", "12p_1v08", "12p_1v32"]
+    assert extractor.main(["supply", str(tmp_path), "--cases", *cases]) == 0
+    assert figures(capsys)["shift_pct"] == pytest.approx(0.3, rel=2e-2)
+
+
+@pytest.mark.parametrize("drifts", [(-0.002, 0.0005), (0.0005, -0.002)])
+def test_temperature_drift_picks_the_worst_in_either_order(tmp_path, capsys, drifts):
+    for capacitance, drift in zip((2, 12), drifts):
+        base = 0.2 if capacitance == 2 else 1.0
+        write_ratio_case(tmp_path, f"{capacitance}p_0c", base)
+        write_ratio_case(tmp_path, f"{capacitance}p_70c", base * (1 + drift))
+    cases = ["2p_0c", "2p_70c", "12p_0c", "12p_70c"]
+    assert extractor.main(["temperature", str(tmp_path), "--cases", *cases]) == 0
+    assert figures(capsys)["drift_pct"] == pytest.approx(0.2, rel=2e-2)
