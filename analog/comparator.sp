@@ -1,0 +1,45 @@
+* knitratio comparator: PMOS preamp with rppd loads, cross-coupled stage and output inverter
+.subckt comparator VDD VSS INP INN PB CMP
+
+* preamp
+* 3 uA PB copy at gm/ID 15. A single device, not a cascode, because s1 sits at 0.75 V
+* at ss_cold and 1.08 V.
+xtail1 s1 PB VDD VDD sg13_lv_pmos w=12u l=2u
+* gm/ID 22 at 1.5 uA. L 0.3u keeps the charge drawn from INP near 10 fF.
+* The bulk is tied to s1 to save the body effect in headroom.
+xin_p a INP s1 s1 sg13_lv_pmos w=4u l=0.3u
+xin_n b INN s1 s1 sg13_lv_pmos w=4u l=0.3u
+* About 190 kohm, so a and b sit near 0.28 V at balance and the gain is about 6
+xload_a a VSS VSS rppd w=0.5u l=38u b=9
+xload_b b VSS VSS rppd w=0.5u l=38u b=9
+
+* cross-coupled stage
+* 3 uA PB copy
+xtail2 s2 PB VDD VDD sg13_lv_pmos w=12u l=2u
+* gm/ID 19 at 1.5 uA, short to keep the load on a and b small
+xpair_y y a s2 s2 sg13_lv_pmos w=2u l=0.26u
+xpair_z z b s2 s2 sg13_lv_pmos w=2u l=0.26u
+* gm/ID 18 at 1.0 uA
+xdiode_y y y VSS VSS sg13_lv_nmos w=1u l=1u
+xdiode_z z z VSS VSS sg13_lv_nmos w=1u l=1u
+* Half the diode width doubles the gain without hysteresis. At 1.25 and 1.5 times the
+* diode width the latch trips 2.5 to 4 mV late and its delay grows by about 4 ns.
+xcross_y y z VSS VSS sg13_lv_nmos w=0.5u l=1u
+xcross_z z y VSS VSS sg13_lv_nmos w=0.5u l=1u
+
+* output node
+* The pull-down mirrors diode_y at twice its width against a 2 uA PB copy, so x leaves
+* VDD close to balance and falls with up to 4 uA. Before the trip y is low and the
+* branch draws nothing.
+xpull_down x y VSS VSS sg13_lv_nmos w=2u l=1u
+xpull_up x PB VDD VDD sg13_lv_pmos w=8u l=2u
+xinv_n CMP x VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_p CMP x VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* wire loads
+xwire_a a VSS cparasitic c=2f
+xwire_b b VSS cparasitic c=2f
+xwire_y y VSS cparasitic c=1f
+xwire_z z VSS cparasitic c=1f
+xwire_x x VSS cparasitic c=2f
+.ends comparator

@@ -1,0 +1,45 @@
+* knitratio select, reset and idle-clamp gates with their drivers
+.subckt switches VDD VSS RAMP SENS REF RST SEL
+
+* reset drivers, rg high in reset
+xrst_inv_n rst_n RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xrst_inv_p rst_n RST VDD VDD sg13_lv_pmos w=1u l=0.13u
+xrg_inv_n rg rst_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xrg_inv_p rg rst_n VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdummy_inv_n dummy_gate rg VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xdummy_inv_p dummy_gate rg VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* select drivers
+xsens_inv_n sens_gate SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xsens_inv_p sens_gate SEL VDD VDD sg13_lv_pmos w=1u l=0.13u
+xref_inv_n ref_gate sens_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xref_inv_p ref_gate sens_gate VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* select gates
+* 660 ohm at 0.3 V and ss_cold. L 0.35u keeps the pair within about 11 ohm (1 sigma),
+* where minimum length would be dominated by the 2 nm length spread.
+xsel_sens RAMP sens_gate SENS VSS sg13_lv_nmos w=4u l=0.35u ng=2
+xsel_ref RAMP ref_gate REF VSS sg13_lv_nmos w=4u l=0.35u ng=2
+
+* reset gate
+* About 350 ohm at ss_cold, so the mirror current leaves 0.35 mV on RAMP in reset.
+* Minimum L keeps its channel charge small.
+xreset RAMP rg VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* release charge dummy
+* Both ends sit on RAMP and its gate rises one inverter after rg falls, so it takes back
+* the channel charge that the reset gate leaves on RAMP. Its width (0.8u rather than
+* half of 2u) brings the release charge from -1.6 fC to within 0.1 fC at every corner.
+xdummy RAMP dummy_gate RAMP VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* idle clamps, small since they only hold an idle capacitor against leakage
+xclamp_sens SENS ref_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xclamp_ref REF sens_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* wire loads
+xwire_ramp RAMP VSS cparasitic c=3f
+xwire_sens_gate sens_gate VSS cparasitic c=1f
+xwire_ref_gate ref_gate VSS cparasitic c=1f
+xwire_rg rg VSS cparasitic c=0.5f
+xwire_dummy_gate dummy_gate VSS cparasitic c=0.5f
+.ends switches

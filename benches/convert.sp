@@ -1,0 +1,37 @@
+knitratio convert: 5 pF sensor, trim code 8, one frame
+.include ../analog/knitratio.sp
+.include sensor.sp
+.include converter.sp
+
+* supply with its source resistance
+vdd supply 0 {vdd}
+rsupply supply vdd 10
+csupply vdd 0 100p
+vlogic vddl 0 {vdd}
+
+* power-on reset of the system, released after the bias has settled
+vpor rst_n_source 0 pwl(0 0 1u 0 1.002u {vdd})
+rpor rst_n_source rst_n 1k
+
+* one frame at ss_cold fits in 50 us with a 5 pF sensor
+.param csensor=5p tstop=50u
+xsensor sens 0 sensor c={csensor}
+
+* separate reference array at code 8, charged at 0.1 V/us for the capacitance it should give
+xreference reference_top 0 0 0 0 vddl ref_array
+vreference reference_top 0 pwl(0 0 0.5u 0 3.5u 0.3 3.6u 0.3)
+
+.tran 5n {tstop}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) i(vdd) i(vreference)
+run
+meas tran reference_current avg i(vreference) from=1u to=3u
+let cref = -reference_current / 0.1e6
+print cref
+echo $&cref > cref.txt
+wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) i(vdd)
+.endc
+.end

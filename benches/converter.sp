@@ -1,0 +1,41 @@
+* knitratio in its bench: threshold, clock, trim code, sequencer and drivers
+* The deck sets vdd and supplies VDD, the logic supply vddl, RST_N and the sensor on SENS.
+.param code=8
+.param bit0={code - 2 * floor(code / 2)} bit1={floor(code / 2) - 2 * floor(code / 4)}
+.param bit2={floor(code / 4) - 2 * floor(code / 8)} bit3={floor(code / 8)}
+
+xcore vdd 0 vth sens t0 t1 t2 t3 rst sel cmp knitratio
+
+* threshold source
+vthreshold vth_source 0 0.3
+rthreshold vth_source vth 10k
+
+* trim code, static, through 1 kohm
+vbit0 bit0_source 0 {vdd * bit0}
+rbit0 bit0_source t0 1k
+vbit1 bit1_source 0 {vdd * bit1}
+rbit1 bit1_source t1 1k
+vbit2 bit2_source 0 {vdd * bit2}
+rbit2 bit2_source t2 1k
+vbit3 bit3_source 0 {vdd * bit3}
+rbit3 bit3_source t3 1k
+
+* 8 MHz clock with 2 ns edges through 1 kohm
+vclock clock_source 0 pulse(0 {vdd} 10n 2n 2n 60.5n 125n)
+rclock clock_source clk 1k
+cclock clk 0 10f
+
+* sequencer through d_cosim
+* The bridges decide within 4 mV of VDD/2, so that no edge passes through an unknown and clocks twice.
+abridge_in [clk rst_n cmp_logic] [clk_d rst_n_d cmp_d] bridge_in
+.model bridge_in adc_bridge in_low={vdd / 2 - 0.002} in_high={vdd / 2 + 0.002}
+asequencer [clk_d rst_n_d cmp_d] [rst_d ramp_en_d sel_d fault_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/knitratio_cosim.vvp"]
+abridge_out [rst_d ramp_en_d sel_d fault_d] [rst_q ramp_en_q sel_q fault] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+
+* the sequencer's output cells drive the core's gate drivers
+xdrive_rst rst rst_q vddl 0 sg13g2_buf_1
+xdrive_sel sel sel_q vddl 0 sg13g2_buf_1
+* the comparator output sees a flip-flop's input
+xload_cmp cmp_logic cmp vddl 0 sg13g2_buf_1
