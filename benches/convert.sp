@@ -13,9 +13,10 @@ vlogic vddl 0 {vdd}
 vpor rst_n_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rpor rst_n_source rst_n 1k
 
-* one frame at ss_cold fits in 50 us with a 5 pF sensor
-.param csensor=5p tstop=50u
-xsensor sens 0 sensor c={csensor}
+* One frame at ss_cold fits in 50 us with a 5 pF sensor. A shorted sensor is leak=1 and an open
+* SENS pin is series=1T, each with tstop=70u for the timed-out sensor ramps.
+.param csensor=5p tstop=50u leak=1G series=1k
+xsensor sens 0 sensor c={csensor} leak={leak} series={series}
 
 * separate reference array at code 8, charged at 0.1 V/us for the capacitance it should give
 xreference reference_top 0 0 0 0 vddl ref_array

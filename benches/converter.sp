@@ -11,13 +11,13 @@ vthreshold vth_source 0 0.3
 rthreshold vth_source vth 10k
 
 * trim code, static, through 1 kohm
-vbit0 bit0_source 0 {vdd * bit0}
+bbit0 bit0_source 0 v = bit0 * v(vddl)
 rbit0 bit0_source t0 1k
-vbit1 bit1_source 0 {vdd * bit1}
+bbit1 bit1_source 0 v = bit1 * v(vddl)
 rbit1 bit1_source t1 1k
-vbit2 bit2_source 0 {vdd * bit2}
+bbit2 bit2_source 0 v = bit2 * v(vddl)
 rbit2 bit2_source t2 1k
-vbit3 bit3_source 0 {vdd * bit3}
+bbit3 bit3_source 0 v = bit3 * v(vddl)
 rbit3 bit3_source t3 1k
 
 * 8 MHz clock with 2 ns edges through 1 kohm
@@ -26,9 +26,10 @@ rclock clock_source clk 1k
 cclock clk 0 10f
 
 * sequencer through d_cosim
-* The bridges decide within 4 mV of VDD/2, so that no edge passes through an unknown and clocks twice.
+* The bridges decide at VDD/2 with no unknown band between in_low and in_high. Icarus counts 0 to x and
+* x to 1 as two rising edges, and a band of 4 mV still caught a time point on one clock edge in a frame.
 abridge_in [clk rst_n cmp_logic] [clk_d rst_n_d cmp_d] bridge_in
-.model bridge_in adc_bridge in_low={vdd / 2 - 0.002} in_high={vdd / 2 + 0.002}
+.model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
 asequencer [clk_d rst_n_d cmp_d] [rst_d ramp_en_d sel_d fault_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/knitratio_cosim.vvp"]
 abridge_out [rst_d ramp_en_d sel_d fault_d] [rst_q ramp_en_q sel_q fault] bridge_out

@@ -53,23 +53,29 @@ def seconds(text):
     return float(number) * SECONDS[unit]
 
 
-def deck(template, case, settings, folder):
-    """The template with the tool's header and cells first, the case's settings last, and paths made whole."""
-    lines = template.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        line = line.replace("$ROOT/build/rtl/knitratio_cosim.vvp", "./cosim.vvp")
+def expand(path):
+    """The lines of a deck with the project's own .include files read in."""
+    lines = []
+    for line in path.read_text().splitlines():
         match = re.match(r"(?i)\.include\s+(\S+)", line)
-        if match:
-            line = f".include {(template.parent / match[1]).resolve()}"
-        if line.strip().lower() != ".end":
-            body.append(line)
+        included = (path.parent / match[1]) if match else None
+        if included is not None and included.is_file():
+            lines += [f"* from {included.name}", *expand(included.resolve())]
+        else:
+            lines.append(line.replace("$ROOT/build/rtl/knitratio_cosim.vvp", "./cosim.vvp"))
+    return lines
+
+
+def deck(template, case, settings, folder):
+    """The template with the tool's header and cells first and the case's settings last."""
+    title, *body = expand(template)
+    body = [line for line in body if line.strip().lower() != ".end"]
     overrides = [f".param {name}={value}" for name, value in settings.items() if name != "temp"]
     if "temp" in settings:
         overrides.append(f".temp {settings['temp']}")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    text = [f"{lines[0]} ({case})", f'.include "{header}"', f'.include "{netlist}"', *body, *overrides, ".end"]
+    text = [f"{title} ({case})", f'.include "{header}"', f'.include "{netlist}"', *body, *overrides, ".end"]
     (folder / "cosim.vvp").unlink(missing_ok=True)
     (folder / "cosim.vvp").symlink_to(ROOT / "build/rtl/knitratio_cosim.vvp")
     return "\n".join(text) + "\n"

@@ -16,6 +16,7 @@ RESET_CYCLES = 4
 RAMPS = 4
 RESET_TOLERANCE = 0.05
 TIMEOUT_CYCLES = 64
+POWER_ON_VDD = 0.9
 NEEDED = ("time", "vdd", "rg", "cmp", "sel", "fault")
 
 
@@ -84,9 +85,14 @@ def level_at(time, signal, when):
 def ramps(data, period=CLOCK_PERIOD, reset_cycles=RESET_CYCLES, until=None):
     """Every release up to until, paired with its end: the comparator's rise, or a reset with FAULT raised."""
     time, half = data["time"], data["vdd"] / 2
-    releases = crossings(time, data["rg"], half, rising=False)
-    resets = crossings(time, data["rg"], half, rising=True)
-    trips = crossings(time, data["cmp"], half, rising=True)
+
+    # Below the power-on reset's 0.9 V the sequencer is held, so edges there are not its own.
+    def powered(edges):
+        return edges[np.interp(edges, time, data["vdd"]) >= POWER_ON_VDD]
+
+    releases = powered(crossings(time, data["rg"], half, rising=False))
+    resets = powered(crossings(time, data["rg"], half, rising=True))
+    trips = powered(crossings(time, data["cmp"], half, rising=True))
     wanted = period * reset_cycles
     # The power-on reset has no defined length, so only resets that end a ramp are checked.
     for start in resets[resets > releases[0]] if releases.size else []:
@@ -206,15 +212,31 @@ def main(argv=None):
 
 
 def _convert(args):
-    data, found, chosen, next_release = _frame_figures(args.folder, "ramps.txt", args)
+    data = read(Path(args.folder) / "ramps.txt", args.stop)
+    found = ramps(data, args.period, args.reset_cycles, args.until)
+    for kind, name in ((False, "sensor"), (True, "reference")):
+        mine = [ramp for ramp in found if ramp.reference == kind and not ramp.running]
+        timed = [ramp.time for ramp in mine if ramp.time is not None]
+        yield f"{name}_timed = {len(timed)}"
+        yield f"{name}_faulted = {sum(ramp.faulted for ramp in mine)}"
+        if timed:
+            yield f"{name}_ramp_us = {np.mean(timed) * 1e6:.6g}"
+    yield f"faulted_ramps = {sum(ramp.faulted for ramp in found)}"
+    try:
+        chosen = frame(found, args.ramps)
+    except ExtractionError as error:
+        # A shorted or leaking sensor times out every sensor ramp. Its faults are reported above, and no
+        # ratio is printed, so every row on it is left without a figure.
+        yield f"# no ratio: {error}"
+        return
+    later = [ramp.release for ramp in found if ramp.release > chosen[-1].release]
+    if not later:
+        raise ExtractionError("the frame's last ramp is not followed by a release, so the frame is not whole")
     measured = ratio(chosen)
     expected = (args.sensor_pf + args.pad_pf) * 1e-12 / number(Path(args.folder) / "cref.txt", 1e-12, 1e-10, "reference capacitance")
-    faulted = sum(ramp.faulted for ramp in found)
     yield f"ratio = {measured:.7g}"
     yield f"ratio_error_pct = {(measured / expected - 1) * 100:.5g}"
-    yield f"idd_ua = {mean_current(data, chosen[0].release, next_release) * 1e6:.5g}"
-    yield f"faulted_ramps = {faulted}"
-    yield f"timed_ramps = {sum(ramp.time is not None for ramp in found)}"
+    yield f"idd_ua = {mean_current(data, chosen[0].release, later[0]) * 1e6:.5g}"
     for ramp in chosen:
         yield f"# {'reference' if ramp.reference else 'sensor'} ramp at {ramp.release * 1e6:.3f} us: {ramp.time * 1e9:.2f} ns"
 

@@ -80,6 +80,17 @@ def test_timed_out_ramp_is_reported_and_skipped(tmp_path, capsys):
     assert found["ratio"] == pytest.approx(SENSOR / REFERENCE, rel=1e-4)
 
 
+def test_shorted_sensor_reports_its_faults_and_no_ratio(tmp_path, capsys):
+    durations = [None] * 4 + [REFERENCE] * 4 + [None] * 4 + [REFERENCE] * 4
+    columns = sequence(durations + [None], FRAME + FRAME + [False])
+    assert convert(tmp_path, columns) == 0
+    found = figures(capsys)
+    assert found["sensor_faulted"] == 9 and found["sensor_timed"] == 0
+    assert found["reference_timed"] == 8 and found["reference_faulted"] == 0
+    assert found["reference_ramp_us"] == pytest.approx(3.6, rel=1e-4)
+    assert "ratio" not in found
+
+
 def test_release_with_neither_end_fails(tmp_path):
     columns = frame_data()
     columns["v(fault)"][:] = 0.0
@@ -157,6 +168,14 @@ def test_supply_that_only_touches_1v08(tmp_path, capsys):
     # The second and third ramps are 6% and 1.2% long, so the fourth is the first good one.
     fourth_end = 11e-6 + 8e-6 + 500e-9 + 1.70e-6 + 800e-9 + 1.62e-6 + 800e-9 + 1.6e-6
     assert figures(capsys)["first_ramp_us"] == pytest.approx((fourth_end - 10e-6) * 1e6, abs=1e-3)
+
+
+def test_edges_below_the_power_on_level_are_ignored(tmp_path):
+    columns = frame_data(first_release=12e-6, supply=lambda time: np.minimum(time / 10e-6, 1.0) * 1.2)
+    glitch = (columns["time"] > 2e-6) & (columns["time"] < 4e-6)
+    columns["v(xcore.xswitches.rg)"][glitch] = 0.0
+    found = extractor.ramps(extractor.read(write(tmp_path / "ramps.txt", columns)))
+    assert found[0].release == pytest.approx(12e-6, abs=1e-10)
 
 
 def test_startup_reports_the_worst_case(tmp_path, capsys):
