@@ -7,9 +7,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all rtl gmid convert test pytest signoff clean
+.PHONY: all setup rtl gmid convert blocks cases test pytest signoff clean
 
 all: rtl
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 
 rtl: $(COSIM)
 
@@ -20,8 +23,19 @@ $(COSIM): rtl/knitratio_sequencer.sv rtl/knitratio_cosim.sv
 gmid:
 	$(PYTHON) -m knitratio.gmid
 
-convert: rtl
-	signoff sim signoff/knitratio.toml convert --corner $(CORNER) --out $(BUILD)/convert -j 1
+convert: setup rtl
+	signoff sim signoff/knitratio.toml convert --corner $(CORNER) --samples 0 --out $(BUILD)/convert -j 1
+
+# block benches and the bad-input cases of convert, run with signoff sim and recorded in the README
+blocks: setup rtl
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/knitratio.toml comparator switches ref_array loop_gain --corner $$corner --out $(BUILD)/blocks_$$corner -j 1; \
+	done
+
+# Both runs miss the conversion rows by design, so make goes on past their exit status.
+cases: setup rtl
+	-signoff sim signoff/knitratio.toml convert --corner tt --samples 0 --at leak=1 --at tstop=70u --out $(BUILD)/shorted_sensor -j 1
+	-signoff sim signoff/knitratio.toml convert --corner tt --samples 0 --at series=1T --at tstop=70u --out $(BUILD)/open_pin -j 1
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +44,7 @@ signoff: rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: rtl pytest signoff
+test: setup rtl pytest signoff
 
 clean:
 	rm -rf $(BUILD)
