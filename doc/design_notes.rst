@@ -29,8 +29,12 @@ Slow supply rise
    With the supply rising over 1 ms, PB follows VDD and the Miller capacitor carries Cc * dVDD/dt, about
    2.4 nA. The first stage can only supply that with an offset of about 1 mV, so the master current runs
    0.4% high for the whole rise, and no ramp is within 0.1% of its settled time until the rise ends. The
-   startup bench's rise_1m case gives 102 us at tt against the 50 us row. The row is open and listed, and
-   its attempts are kept in signoff/attempts.
+   startup bench's rise_1m case gives 102 us at tt and 185 us at ff_hot against the 50 us row. The bench
+   supply_ramp shows the error alone (high_pct, +0.40% at tt). Three changes were tried, and none
+   brought the error under 0.1% while keeping the phase margin at 60 degrees: a replica capacitor from
+   VDD into the first stage's diode side, an output stage that drives PB as a current so that Cc sits
+   between two ground-referred nodes, and Cc into a cascode source that follows VDD. The records are in signoff/attempts, and the row is
+   open and listed.
 
 Comparator
 ----------
