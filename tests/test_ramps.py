@@ -211,23 +211,17 @@ def test_linearity_of_a_known_bow(tmp_path, capsys):
     assert figures(capsys)["inl_pct_fs"] == pytest.approx(0.002 / 0.8 * 100, rel=2e-2)
 
 
-@pytest.mark.parametrize("shifts", [(0.001, 0.003), (0.003, 0.001)])
-def test_supply_shift_picks_the_worst_in_either_order(tmp_path, capsys, shifts):
-    for capacitance, shift in zip((2, 12), shifts):
+@pytest.mark.parametrize("figure, low, high, name, changes, expected", [
+    ("supply", "1v08", "1v32", "shift_pct", (0.001, 0.003), 0.3),
+    ("supply", "1v08", "1v32", "shift_pct", (0.003, 0.001), 0.3),
+    ("temperature", "0c", "70c", "drift_pct", (-0.002, 0.0005), 0.2),
+    ("temperature", "0c", "70c", "drift_pct", (0.0005, -0.002), 0.2),
+])
+def test_pairs_pick_the_worst_in_either_order(tmp_path, capsys, figure, low, high, name, changes, expected):
+    for capacitance, change in zip((2, 12), changes):
         base = 0.2 if capacitance == 2 else 1.0
-        write_ratio_case(tmp_path, f"{capacitance}p_1v08", base)
-        write_ratio_case(tmp_path, f"{capacitance}p_1v32", base * (1 + shift))
-    cases = ["2p_1v08", "2p_1v32", "12p_1v08", "12p_1v32"]
-    assert extractor.main(["supply", str(tmp_path), "--cases", *cases]) == 0
-    assert figures(capsys)["shift_pct"] == pytest.approx(0.3, rel=2e-2)
-
-
-@pytest.mark.parametrize("drifts", [(-0.002, 0.0005), (0.0005, -0.002)])
-def test_temperature_drift_picks_the_worst_in_either_order(tmp_path, capsys, drifts):
-    for capacitance, drift in zip((2, 12), drifts):
-        base = 0.2 if capacitance == 2 else 1.0
-        write_ratio_case(tmp_path, f"{capacitance}p_0c", base)
-        write_ratio_case(tmp_path, f"{capacitance}p_70c", base * (1 + drift))
-    cases = ["2p_0c", "2p_70c", "12p_0c", "12p_70c"]
-    assert extractor.main(["temperature", str(tmp_path), "--cases", *cases]) == 0
-    assert figures(capsys)["drift_pct"] == pytest.approx(0.2, rel=2e-2)
+        write_ratio_case(tmp_path, f"{capacitance}p_{low}", base)
+        write_ratio_case(tmp_path, f"{capacitance}p_{high}", base * (1 + change))
+    cases = [f"2p_{low}", f"2p_{high}", f"12p_{low}", f"12p_{high}"]
+    assert extractor.main([figure, str(tmp_path), "--cases", *cases]) == 0
+    assert figures(capsys)[name] == pytest.approx(expected, rel=2e-2)

@@ -54,10 +54,10 @@ of the specification that is not built yet.
 ## Results
 
 Every figure below is from the schematic: the leaf blocks as hand-written transistor netlists with estimated
-wire loads, the sequencer in Icarus through d_cosim, and no layout yet. Each comes from a run of
-`signoff sim signoff/knitratio.toml BENCH --corner CORNER` on the bench named in the first column (`--samples 0`
-except for the mismatch rows, whose 30 samples are at tt). `make test` runs the same benches through
-`signoff run`, and CI prints that run's figures.
+wire loads, the sequencer in Icarus through d_cosim, and no layout yet. The rows' figures are those of
+`signoff run signoff/knitratio.toml` in a run of .ci/run on a clean clone (the mismatch rows' 30 samples are
+at tt). The supply current at ss_cold and ff_hot, which no row asks for, and the block figures further down
+come from `signoff sim signoff/knitratio.toml BENCH --corner CORNER --samples 0`.
 
 | row (bench.figure) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ except for the mismatch rows, whose 30 samples are at tt). `make test` runs the 
 | supply shift, 1.08 to 1.32 V (supply.shift_pct) | 0.2 % | 0.038 | 0.015 | 0.047 | met |
 | temperature drift, 0 to 70 C (temperature.drift_pct) | 0.3 % | 0.080 | 0.103 | 0.095 | met |
 | supply current (convert.idd_ua) | 12 uA at tt | 9.55 | 8.69 | 10.65 | met |
-| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 102.2 | 14.9 | 184.7 | missed at tt and ff_hot, in the 1 ms rise; listed in signoff/pending |
+| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 102.5 | 14.9 | 184.7 | missed at tt and ff_hot, in the 1 ms rise; listed in signoff/pending |
 | bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 97.3 | 109.8 | 79.8 | met |
 | model against transistors, resolution, sequencer bench and flow | | | | | not built yet, listed in signoff/pending |
 
@@ -121,7 +121,9 @@ sensor ramps charge only the pad and the ramp node (0.119 us), none is faulted, 
 ### Simulation time
 
 One convert run (50 us of simulated time, one frame and its start) took 38.4 s of CPU at tt and 37.3 s at
-ss_cold, on one thread of this machine (`time signoff sim ... convert --samples 0`). CI_DURATION
+ss_cold, on one thread of this machine (`time signoff sim ... convert --samples 0`). The whole of CI (.ci/run on a clean clone, on 8 cores) took
+1089 s, of which the sign-off's spec check took 1068 s. Its longest bench is startup at ss_cold, whose 1 ms
+supply rise alone takes about 15 CPU minutes.
 
 ## Files
 
