@@ -33,6 +33,7 @@ xcross_z z y VSS VSS sg13_lv_nmos w=0.5u l=1u
 * branch draws nothing.
 xpull_down x y VSS VSS sg13_lv_nmos w=2u l=1u
 xpull_up x PB VDD VDD sg13_lv_pmos w=8u l=2u
+* near-minimum inverter, 2:1 so that it trips near VDD/2 and loads x with about 2 fF
 xinv_n CMP x VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_p CMP x VDD VDD sg13_lv_pmos w=1u l=0.13u
 

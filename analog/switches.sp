@@ -2,6 +2,7 @@
 .subckt switches VDD VSS RAMP SENS REF RST SEL
 
 * reset drivers, rg high in reset
+* Near-minimum 2:1 inverters: each drives a few fF of gate in well under 1 ns.
 xrst_inv_n rst_n RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xrst_inv_p rst_n RST VDD VDD sg13_lv_pmos w=1u l=0.13u
 xrg_inv_n rg rst_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -9,7 +10,7 @@ xrg_inv_p rg rst_n VDD VDD sg13_lv_pmos w=1u l=0.13u
 xdummy_inv_n dummy_gate rg VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xdummy_inv_p dummy_gate rg VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* select drivers
+* select drivers, sized as the reset drivers
 xsens_inv_n sens_gate SEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xsens_inv_p sens_gate SEL VDD VDD sg13_lv_pmos w=1u l=0.13u
 xref_inv_n ref_gate sens_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note is a failure met while the first circuit was built, with its cause and the fix. The runs named are
-``signoff sim`` runs of the bench at the corner given, unless a note says the run was a stand-alone deck.
+Each note is a failure met while the first circuit was built, with its cause and the fix. The figures of the
+block notes come from the runs made while each block was designed, some of them stand-alone decks that were not
+kept, so they describe the discarded versions and can't all be repeated from the repository. The figures of the
+current design are those of the benches named in the README.
 
 Bias loop
 ---------

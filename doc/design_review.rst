@@ -40,7 +40,7 @@ table. The last column names the test or run that covers each finding, and says 
      - The node that drives the inverter rests at VDD and is pulled down by up to 4 uA, which is above the
        0.24 V/ns the budget asks for.
      - comparator bench (delay at the 2 pF and 12 pF slopes, at 1.08 and 1.32 V), run with ``signoff sim``
-       and recorded in the datasheet table of the README; supply bench.
+       and recorded in the block-bench table of the README; supply bench.
    * - 4
      - At ss_cold the supply reaches 1.08 V only at the end of its rise, so a measured crossing does not
        exist. Ramps released while the loop starts end by timeout with no comparator edge, and an extractor

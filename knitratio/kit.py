@@ -1,6 +1,7 @@
 """IHP SG13G2 model headers and stand-alone ngspice runs."""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -41,6 +42,6 @@ def run(deck_text, folder, name="run"):
                           capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or "Error" in log and "error" not in deck_text.lower():
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b|timestep too small|simulation\(s\) aborted", log):
         raise RuntimeError(f"ngspice failed in {folder}: see {name}.log")
     return log
