@@ -7,18 +7,26 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all setup rtl gmid convert blocks cases test pytest signoff clean
+.PHONY: all setup rtl layout layout-png gmid convert blocks cases test pytest signoff clean
 
-all: rtl
+all: rtl layout
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest gdstk
 
 rtl: $(COSIM)
 
 $(COSIM): rtl/knitratio_sequencer.sv rtl/knitratio_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# drawn comparator, mirror and switches into build/gds/{cell}.gds
+layout:
+	$(PYTHON) layout/draw.py $(BUILD)/gds
+
+# doc/layout_{cell}.png, with KLayout's Python module
+layout-png: layout
+	$${PYTHON_EXE:-python3} doc/layout_png.py $(BUILD)/gds doc
 
 gmid:
 	$(PYTHON) -m knitratio.gmid
@@ -40,7 +48,7 @@ cases: setup rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 

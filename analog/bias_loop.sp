@@ -1,5 +1,5 @@
 * knitratio bias loop
-.subckt bias_loop VDD VSS VTH FB PB PC
+.subckt bias_loop VDD VSS VTH FB PB PC PCO ICMP
 
 * set resistor
 * 300 kohm at 260 ohm/sq in ten segments
@@ -38,6 +38,16 @@ xcascode_diode cascode_mirror cascode_mirror VSS VSS sg13_lv_nmos w=0.5u l=4u
 xcascode_sink PC cascode_mirror VSS VSS sg13_lv_nmos w=0.5u l=4u
 * VSG 0.73 V at 0.3 uA, one cascode VSG plus 0.28 V across the mirror's main devices
 xcascode_bias PC PC VDD VDD sg13_lv_pmos w=0.3u l=8u
+
+* bias lines of their own
+* The charging output's cascode and the comparator take their bias from copies, so that the
+* ramp node's reset step and the comparator's trip don't reach PB and PC.
+xoutput_cascode_sink PCO cascode_mirror VSS VSS sg13_lv_nmos w=0.5u l=4u
+xoutput_cascode_bias PCO PCO VDD VDD sg13_lv_pmos w=0.3u l=8u
+* 1 pF holds PCO to VDD against the cascode's overlap charge at each reset
+xoutput_cascode_hold VDD PCO cap_cmim w=25.5u l=25.5u
+* 0.5 uA into the comparator's own diode
+xcomparator_sink ICMP cascode_mirror VSS VSS sg13_lv_nmos w=0.8u l=4u
 
 * start-up
 * The long PMOS pair on VTH pulls start_sense up at all times (60 nA at tt). Once the

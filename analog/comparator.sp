@@ -1,10 +1,15 @@
 * knitratio comparator: PMOS preamp with rppd loads, cross-coupled stage and output inverter
-.subckt comparator VDD VSS INP INN PB CMP
+.subckt comparator VDD VSS INP INN IBIAS CMP
+
+* bias
+* 0.5 uA from the bias loop into a diode of its own, so that the trip kicks this line
+* and not the loop's PB
+xbias_diode IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=2u
 
 * preamp
-* 3 uA PB copy at gm/ID 15. A single device, not a cascode, because s1 sits at 0.75 V
+* 3 uA bias copy at gm/ID 15. A single device, not a cascode, because s1 sits at 0.75 V
 * at ss_cold and 1.08 V.
-xtail1 s1 PB VDD VDD sg13_lv_pmos w=12u l=2u
+xtail1 s1 IBIAS VDD VDD sg13_lv_pmos w=12u l=2u
 * gm/ID 22 at 1.5 uA. L 0.3u keeps the charge drawn from INP near 10 fF.
 * The bulk is tied to s1 to save the body effect in headroom.
 xin_p a INP s1 s1 sg13_lv_pmos w=4u l=0.3u
@@ -14,8 +19,8 @@ xload_a a VSS VSS rppd w=0.5u l=38u b=9
 xload_b b VSS VSS rppd w=0.5u l=38u b=9
 
 * cross-coupled stage
-* 3 uA PB copy
-xtail2 s2 PB VDD VDD sg13_lv_pmos w=12u l=2u
+* 3 uA bias copy
+xtail2 s2 IBIAS VDD VDD sg13_lv_pmos w=12u l=2u
 * gm/ID 19 at 1.5 uA, short to keep the load on a and b small
 xpair_y y a s2 s2 sg13_lv_pmos w=2u l=0.26u
 xpair_z z b s2 s2 sg13_lv_pmos w=2u l=0.26u
@@ -28,11 +33,11 @@ xcross_y y z VSS VSS sg13_lv_nmos w=0.5u l=1u
 xcross_z z y VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * output node
-* The pull-down mirrors diode_y at twice its width against a 2 uA PB copy, so x leaves
+* The pull-down mirrors diode_y at twice its width against a 2 uA bias copy, so x leaves
 * VDD close to balance and falls with up to 4 uA. Before the trip y is low and the
 * branch draws nothing.
 xpull_down x y VSS VSS sg13_lv_nmos w=2u l=1u
-xpull_up x PB VDD VDD sg13_lv_pmos w=8u l=2u
+xpull_up x IBIAS VDD VDD sg13_lv_pmos w=8u l=2u
 * near-minimum inverter, 2:1 so that it trips near VDD/2 and loads x with about 2 fF
 xinv_n CMP x VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_p CMP x VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -6,18 +6,20 @@
 .include ref_array.sp
 
 .subckt knitratio VDD VSS VTH SENS T0 T1 T2 T3 RST SEL CMP
-xbias VDD VSS VTH FB PB PC bias_loop
-xmirror VDD PB PC FB RAMP mirror
-xcomparator VDD VSS RAMP VTH PB CMP comparator
+xbias VDD VSS VTH FB PB PC PCO ICMP bias_loop
+xmirror VDD PB PC PCO FB RAMP mirror
+xcomparator VDD VSS RAMP VTH ICMP CMP comparator
 xswitches VDD VSS RAMP SENS REF RST SEL switches
 xref REF VSS T0 T1 T2 T3 ref_array
 
 * estimated wire loads
 * RAMP joins the mirror output, both select gates, the reset gate and the comparator input (about 60 um)
 xwire_ramp RAMP VSS cparasitic c=6f
-* PB and PC run from the bias loop to the mirror and to the comparator tail (about 80 um)
-xwire_pb PB VSS cparasitic c=8f
+* PB and PC run from the bias loop to the mirror (about 50 um), PCO beside them, and ICMP to the comparator
+xwire_pb PB VSS cparasitic c=5f
 xwire_pc PC VSS cparasitic c=5f
+xwire_pco PCO VSS cparasitic c=5f
+xwire_icmp ICMP VSS cparasitic c=5f
 xwire_fb FB VSS cparasitic c=3f
 xwire_vth VTH VSS cparasitic c=6f
 xwire_ref REF VSS cparasitic c=4f

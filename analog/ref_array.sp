@@ -56,19 +56,21 @@ xbase50 REF VSS cap_cmim w=11.5u l=11.5u
 xbase51 REF VSS cap_cmim w=11.5u l=11.5u
 
 * trim groups
-* Switch widths follow the group size, about 1.7 kohm for one unit at ss_cold, so every
-* group settles in 0.35 ns. The wire load on each bottom plate is its metal to substrate,
-* about 0.6 fF a unit, and only counts while the group is off.
+* An off group's bottom plate follows REF up to 0.3 V, so its switch leaks off the reference
+* alone. Thick-oxide switches leak about 2 pA for one unit at ff and 70 C, where a thin
+* minimum device leaks 200 pA. Widths follow the group size, about 23 kohm for one unit at
+* ss_cold, a 5 ns time constant on every group. The wire load on each bottom plate is its
+* metal to substrate, about 0.6 fF a unit, and only counts while the group is off.
 
 * trim T0, 1 unit
 xtrim0_0 REF bottom0 cap_cmim w=11.5u l=11.5u
-xswitch0 bottom0 T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xswitch0 bottom0 T0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 xwire_bottom0 bottom0 VSS cparasitic c=0.6f
 
 * trim T1, 2 units
 xtrim1_0 REF bottom1 cap_cmim w=11.5u l=11.5u
 xtrim1_1 REF bottom1 cap_cmim w=11.5u l=11.5u
-xswitch1 bottom1 T1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xswitch1 bottom1 T1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 xwire_bottom1 bottom1 VSS cparasitic c=1.2f
 
 * trim T2, 4 units
@@ -76,7 +78,7 @@ xtrim2_0 REF bottom2 cap_cmim w=11.5u l=11.5u
 xtrim2_1 REF bottom2 cap_cmim w=11.5u l=11.5u
 xtrim2_2 REF bottom2 cap_cmim w=11.5u l=11.5u
 xtrim2_3 REF bottom2 cap_cmim w=11.5u l=11.5u
-xswitch2 bottom2 T2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+xswitch2 bottom2 T2 VSS VSS sg13_hv_nmos w=1.2u l=0.45u
 xwire_bottom2 bottom2 VSS cparasitic c=2.4f
 
 * trim T3, 8 units
@@ -88,7 +90,7 @@ xtrim3_4 REF bottom3 cap_cmim w=11.5u l=11.5u
 xtrim3_5 REF bottom3 cap_cmim w=11.5u l=11.5u
 xtrim3_6 REF bottom3 cap_cmim w=11.5u l=11.5u
 xtrim3_7 REF bottom3 cap_cmim w=11.5u l=11.5u
-xswitch3 bottom3 T3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+xswitch3 bottom3 T3 VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=2
 xwire_bottom3 bottom3 VSS cparasitic c=4.8f
 
 * wire loads

@@ -17,12 +17,15 @@ xref_inv_n ref_gate sens_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xref_inv_p ref_gate sens_gate VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * select gates
-* 660 ohm at 0.3 V and ss_cold. L 0.35u keeps the pair within about 11 ohm (1 sigma),
-* where minimum length would be dominated by the 2 nm length spread.
-xsel_sens RAMP sens_gate SENS VSS sg13_lv_nmos w=4u l=0.35u ng=2
-xsel_ref RAMP ref_gate REF VSS sg13_lv_nmos w=4u l=0.35u ng=2
+* Minimum length: off with 0.3 V across, at ff and 70 C, this gate leaks 1.9 nA against
+* 13 nA at l=0.35u, and the two gates' leak difference does not cancel in the ratio.
+* 655 ohm at 0.3 V and ss_cold. NMOS only: a PMOS half would see at most 0.3 V of VSG,
+* never conduct, and only add charge and leakage to RAMP.
+xsel_sens RAMP sens_gate SENS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+xsel_ref RAMP ref_gate REF VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * reset gate
+* NMOS only, as the select gates: RAMP stays below 0.5 V.
 * About 350 ohm at ss_cold, so the mirror current leaves 0.35 mV on RAMP in reset.
 * Minimum L keeps its channel charge small.
 xreset RAMP rg VSS VSS sg13_lv_nmos w=2u l=0.13u

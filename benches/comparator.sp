@@ -12,9 +12,8 @@ vsupply supply 0 {vsup}
 rsupply supply vdd 1
 vsense vdd vdd_cmp 0
 
-* bias
-xbias pb pb vdd vdd sg13_lv_pmos w=4u l=2u
-ibias pb 0 1u
+* bias current, as the bias loop's sink draws it
+ibias ibias 0 0.5u
 
 * threshold with the bias loop's decoupling
 vth th_source 0 0.3
@@ -33,7 +32,7 @@ vrst rst_drive 0 pwl(0 {vsup} {trelease} {vsup} {trelease+2n} 0 {treset} 0 {tres
 rrst rst_drive rst 1k
 
 * device and its load
-xdut vdd_cmp 0 inp inn pb cmp comparator
+xdut vdd_cmp 0 inp inn ibias cmp comparator
 xwire cmp 0 cparasitic c=10f
 * the kit orders the buffer pins X A VDD VSS
 xnext next cmp vdd 0 sg13g2_buf_1

@@ -6,27 +6,29 @@ vth_source vth_in 0 0.3
 rvth vth_in vth 10k
 
 * loop broken between the OTA output and PB
-xbias vdd 0 vth fb ota_out pc bias_loop
+xbias vdd 0 vth fb ota_out pc pco icmp bias_loop
 vtest pb ota_out dc 0 ac 1
 itest 0 ota_out dc 0 ac 0
 
 * mirror, output held at 0.3 V through a closed select gate and the 5 pF sensor
 vmaster master fb 0
-xmirror vdd pb pc master ramp mirror
+xmirror vdd pb pc pco master ramp mirror
 rselect ramp sensor 1k
 csensor sensor 0 5p
 rsensor sensor ramp_source 1k
 vramp ramp_source 0 0.3
 cpad ramp 0 0.3p
 
-* comparator on PB and VTH, input held at the threshold
-xcomparator vdd 0 comparator_input vth pb cmp comparator
+* comparator on its own bias line and VTH, input held at the threshold
+xcomparator vdd 0 comparator_input vth icmp cmp comparator
 rcomparator comparator_input comparator_source 1k
 vcomparator comparator_source 0 0.3
 ccmp cmp 0 5f
 
 * estimated wire loads of the core
-xwire_pb pb 0 cparasitic c=8f
+xwire_pb pb 0 cparasitic c=5f
+xwire_pco pco 0 cparasitic c=5f
+xwire_icmp icmp 0 cparasitic c=5f
 xwire_pc pc 0 cparasitic c=5f
 xwire_fb fb 0 cparasitic c=3f
 xwire_vth vth 0 cparasitic c=6f

@@ -12,20 +12,22 @@ csupply vdd 0 100p
 vthreshold vth_source 0 0.3
 rthreshold vth_source vth 10k
 
-* bias loop with its real loads: the mirror charging a 5 pF sensor held at 0.3 V, the comparator's tail
-xbias vdd 0 vth fb pb pc bias_loop
+* bias loop with its real loads: the mirror charging a 5 pF sensor held at 0.3 V, the comparator on its own bias line
+xbias vdd 0 vth fb pb pc pco icmp bias_loop
 vmaster master fb 0
-xmirror vdd pb pc master ramp mirror
+xmirror vdd pb pc pco master ramp mirror
 rselect ramp sensor 1k
 csensor sensor 0 5p
 rhold sensor ramp_source 1k
 vramp ramp_source 0 0.3
 cpad ramp 0 0.3p
-xcomparator vdd 0 comparator_input vth pb cmp comparator
+xcomparator vdd 0 comparator_input vth icmp cmp comparator
 rcomparator comparator_input comparator_source 1k
 vcomparator comparator_source 0 0.3
 ccmp cmp 0 5f
-xwire_pb pb 0 cparasitic c=8f
+xwire_pb pb 0 cparasitic c=5f
+xwire_pco pco 0 cparasitic c=5f
+xwire_icmp icmp 0 cparasitic c=5f
 xwire_pc pc 0 cparasitic c=5f
 xwire_fb fb 0 cparasitic c=3f
 xwire_vth vth 0 cparasitic c=6f

@@ -22,6 +22,7 @@ def header(corner="tt"):
     process, res, cap = values["process"], values["res"], values["cap"]
     lines = [
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
         f".lib {MODELS}/cornerRES.lib res_{res}",
         f".lib {MODELS}/cornerCAP.lib cap_{cap}",
         f".temp {values['temp']}",
