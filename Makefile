@@ -3,11 +3,11 @@
 PYTHON ?= python3
 BUILD := build
 COSIM := $(BUILD)/rtl/knitratio_cosim.vvp
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the drawn cells first and the converter last, so that the output ends with the converter's verdict
+CONFIGS := $(filter-out %.limits.toml signoff/knitratio.toml,$(wildcard signoff/*.toml)) signoff/knitratio.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl layout layout-png gmid convert blocks cases test pytest signoff clean
+.PHONY: all setup rtl layout layout-png gmid convert blocks cases mismatch-corners trim-codes crossings test pytest signoff clean
 
 all: rtl layout
 
@@ -45,11 +45,29 @@ cases: setup rtl
 	-signoff sim signoff/knitratio.toml convert --corner tt --samples 0 --at leak=1 --at tstop=70u --out $(BUILD)/shorted_sensor -j 1
 	-signoff sim signoff/knitratio.toml convert --corner tt --samples 0 --at series=1T --at tstop=70u --out $(BUILD)/open_pin -j 1
 
+# Runs outside CI, recorded in the README. Each prints its rows' verdicts, and a miss there is a finding to
+# record, so make goes on past their exit status.
+JOBS ?= 4
+
+# the 30-sample mismatch rows at the corners' extremes (the locked rows run at tt)
+mismatch-corners: setup rtl layout
+	-signoff sim signoff/knitratio.toml convert --corner ss_cold --samples 30 --out $(BUILD)/mismatch_ss_cold -j $(JOBS)
+	-signoff sim signoff/knitratio.toml convert --corner ff_hot --samples 30 --out $(BUILD)/mismatch_ff_hot -j $(JOBS)
+
+# temperature drift at trim codes 0, 8 and 15, where the off trim groups leak off the reference
+trim-codes: setup rtl layout
+	-signoff sim signoff/knitratio.toml temperature --corner ss_cold,ff_hot --samples 0 --at code=0,8,15 --out $(BUILD)/trim_codes -j $(JOBS)
+
+# MOS corners against the other extreme of the passives
+crossings: setup rtl layout
+	-signoff sim signoff/crossings/passives.toml convert temperature --corner ss_cold_passives_bcs,ff_hot_passives_wcs --samples 0 --out $(BUILD)/crossings -j $(JOBS)
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; start=$$(date +%s); for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Sign-off took $$(( $$(date +%s) - start )) s; CPU time of the sign-off's processes (user, system):"; times | tail -1; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: setup rtl pytest signoff

@@ -13,9 +13,9 @@ vlogic vddl 0 {vdd}
 vpor rst_n_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rpor rst_n_source rst_n 1k
 
-* One frame at ss_cold fits in 50 us with a 5 pF sensor. A shorted sensor is leak=1 and an open
-* SENS pin is series=1T, each with tstop=70u for the timed-out sensor ramps.
-.param csensor=5p tstop=50u leak=1G series=1k
+* A frame and the sensor half of the next fit in 60 us at ss_cold with a 5 pF sensor. A shorted
+* sensor is leak=1 and an open SENS pin is series=1T, each with tstop=70u for the timed-out ramps.
+.param csensor=5p tstop=60u leak=1G series=1k
 xsensor sens 0 sensor c={csensor} leak={leak} series={series}
 
 * separate reference array at code 8, charged at 0.1 V/us for the capacitance it should give
@@ -27,12 +27,12 @@ vreference reference_top 0 pwl(0 0 0.5u 0 3.5u 0.3 3.6u 0.3)
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) i(vdd) i(vreference)
+save v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(xcore.fb) i(vdd) i(vreference)
 run
 meas tran reference_current avg i(vreference) from=1u to=3u
 let cref = -reference_current / 0.1e6
 print cref
 echo $&cref > cref.txt
-wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) i(vdd)
+wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(xcore.fb) i(vdd)
 .endc
 .end

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They
-worked concrete cases through it by hand and reported each fault with the case that shows it. The plan was then
-fixed, and no requirement was eased. A second reading of the plan found the start-up case at the end of the
-table. The last column names the test or run that covers each finding, and says where that is not built yet.
+The plan was worked through before any circuit was designed, on concrete cases: headroom, range, stability and
+start-up at the worst corner with real loads, the logic's sequences and the CPU time of the longest run. Every
+fault that a case showed is listed below with that case, and the plan was fixed with no requirement eased. Rows 1
+to 10 come from the plan. Rows R1 to R10 come from the first circuit: its netlists, benches and extractor, the
+waveforms of a convert run at tt with the bias nodes saved, and operating points at the corners' extremes. The
+last column names the test or run that covers each finding, and says where that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +64,9 @@ table. The last column names the test or run that covers each finding, and says 
        rising edges. The logic is clocked twice, reset becomes 250 ns and the ss_cold reference ramps time
        out.
      - blocks every row at ss_cold
-     - The bridges into d_cosim decide within 4 mV of VDD/2 (benches/converter.sp), and the extractor fails on
-       a reset that is not four clock cycles long.
+     - The bridges into d_cosim decide at VDD/2 with no band between in_low and in_high
+       (benches/converter.sp), and the extractor fails on a reset that is not four clock cycles long. A band
+       of 4 mV still let one time point on a clock edge double-clock a reset to 375 ns.
      - convert bench; tests/test_ramps.py::test_short_reset_fails.
    * - 7
      - A 10 x 10 um unit is 151.6 fF with its perimeter term, so at cap bcs code 15 gave 11.88 pF, below
@@ -81,7 +84,8 @@ table. The last column names the test or run that covers each finding, and says 
      - A minimum-length select gate of 2 kohm at ss_cold mismatches by about 156 ohm (1 sigma), against the
        150 ohm that 0.05% allows.
      - risks mismatch_spread_stretch
-     - Select gates of 0.35 um length and 658 ohm at ss_cold.
+     - Select gates below 1 kohm at ss_cold. They were first drawn at 0.35 um length (658 ohm). Leakage at
+       ff and 70 C (R1) brought them back to minimum length, w=4u ng=2, 658 ohm at ss_cold.
      - The mismatch run (30 samples) of mismatch_spread and mismatch_spread_stretch.
    * - 10
      - The start-up bench raises VDD in 10 us from an all-zero state, so PB starts low and the supply edge
@@ -89,6 +93,7 @@ table. The last column names the test or run that covers each finding, and says 
        bench would pass. A supply that rises over 1 ms, or sags and returns, can leave PB following VDD at
        zero current.
      - risks startup (false pass)
-     - The startup bench adds a run with VDD already up and the loop in its zero-current state (PB and PC at
-       VDD, every other node discharged) and a run with a 1 ms rise, and reports the worst of the three.
+     - The startup bench adds a run with VDD already up and the loop in its zero-current state (PB, PC and
+       the bias lines of their own at VDD, every other node discharged) and a run whose supply rises at
+       1.2 V/ms through the whole operating range, and reports the worst of the three.
      - startup bench at every corner (benches/startup.sp with the cases in knitratio/cases.py).

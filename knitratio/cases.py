@@ -13,34 +13,38 @@ from . import ramps
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Icarus runs once in a process, so every transient with the sequencer needs an ngspice of its own.
+# Icarus runs once in a process, so every transient with the sequencer needs an ngspice of its own. The stop
+# times hold the first frame and the sensor half of the next at ss_cold, the slowest corner.
 CASES = {
     "linearity": ("benches/convert.sp", [
-        ("2p", {"csensor": "2p", "tstop": "32u"}),
-        ("4p", {"csensor": "4p", "tstop": "35u"}),
-        ("6p", {"csensor": "6p", "tstop": "38u"}),
-        ("8p", {"csensor": "8p", "tstop": "40u"}),
-        ("10p", {"csensor": "10p", "tstop": "43u"}),
-        ("12p", {"csensor": "12p", "tstop": "46u"}),
+        ("2p", {"csensor": "2p", "tstop": "38u"}),
+        ("4p", {"csensor": "4p", "tstop": "43u"}),
+        ("6p", {"csensor": "6p", "tstop": "48u"}),
+        ("8p", {"csensor": "8p", "tstop": "54u"}),
+        ("10p", {"csensor": "10p", "tstop": "59u"}),
+        ("12p", {"csensor": "12p", "tstop": "66u"}),
     ]),
     "supply": ("benches/convert.sp", [
-        ("2p_1v08", {"csensor": "2p", "tstop": "32u", "vdd": "1.08"}),
-        ("2p_1v32", {"csensor": "2p", "tstop": "32u", "vdd": "1.32"}),
-        ("12p_1v08", {"csensor": "12p", "tstop": "46u", "vdd": "1.08"}),
-        ("12p_1v32", {"csensor": "12p", "tstop": "46u", "vdd": "1.32"}),
+        ("2p_1v08", {"csensor": "2p", "tstop": "38u", "vdd": "1.08"}),
+        ("2p_1v32", {"csensor": "2p", "tstop": "38u", "vdd": "1.32"}),
+        ("12p_1v08", {"csensor": "12p", "tstop": "66u", "vdd": "1.08"}),
+        ("12p_1v32", {"csensor": "12p", "tstop": "66u", "vdd": "1.32"}),
     ]),
     "temperature": ("benches/convert.sp", [
-        ("2p_0c", {"csensor": "2p", "tstop": "32u", "temp": "0"}),
-        ("2p_70c", {"csensor": "2p", "tstop": "32u", "temp": "70"}),
-        ("12p_0c", {"csensor": "12p", "tstop": "46u", "temp": "0"}),
-        ("12p_70c", {"csensor": "12p", "tstop": "46u", "temp": "70"}),
+        ("2p_0c", {"csensor": "2p", "tstop": "38u", "temp": "0"}),
+        ("2p_70c", {"csensor": "2p", "tstop": "38u", "temp": "70"}),
+        ("12p_0c", {"csensor": "12p", "tstop": "66u", "temp": "0"}),
+        ("12p_70c", {"csensor": "12p", "tstop": "66u", "temp": "70"}),
     ]),
+    # rise_slow reaches 1.0 V in 10 us and then rises at 1.2 V/ms through the whole operating range to the
+    # corner's VDD. It runs 45 us past the end of the rise, so that the settled ramp times are known.
     "startup": ("benches/startup.sp", [
         ("rise_10u", {"rise": "10u", "held": "0", "tstop": "90u"}),
         ("held", {"rise": "1n", "held": "1", "tstop": "70u"}),
-        ("rise_1m", {"rise": "1m", "held": "0", "tstop": "1.06m"}),
+        ("rise_slow", {"rise": "10u", "knee": "1.0", "slope": "1.2e3", "held": "0", "tstop": None}),
     ]),
 }
+AFTER_RISE = 45e-6
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|can not be reused|"
                      r"mismatched|unable to open|no such vector|is not a valid|undefined parameter|too (few|many) parameters",
@@ -71,6 +75,12 @@ def deck(template, case, settings, folder):
     title, *body = expand(template)
     body = [line for line in body if line.strip().lower() != ".end"]
     overrides = [f".param {name}={value}" for name, value in settings.items() if name != "temp"]
+    # A trim code given to signoff with --at code=N reaches a command bench as SIGNOFF_CODE.
+    if "SIGNOFF_CODE" in os.environ:
+        code = float(os.environ["SIGNOFF_CODE"])
+        if code != int(code) or not 0 <= code <= 15:
+            raise RuntimeError(f"trim code {os.environ['SIGNOFF_CODE']} is not a whole number from 0 to 15")
+        overrides.append(f".param code={int(code)}")
     if "temp" in settings:
         overrides.append(f".temp {settings['temp']}")
     header = os.environ["SIGNOFF_HEADER"]
@@ -81,10 +91,26 @@ def deck(template, case, settings, folder):
     return "\n".join(text) + "\n"
 
 
+def supply_crossing(settings, vdd, level=1.08):
+    """When the startup bench's supply source passes level: on the fast rise to the knee, or on the slow one after it."""
+    if settings["held"] == "1":
+        return 0.0
+    rise = seconds(settings["rise"])
+    knee = float(settings.get("knee", vdd))
+    if knee >= level:
+        return rise * level / knee
+    return rise + (level - knee) / float(settings["slope"])
+
+
 def run(bench, out):
     template, cases = CASES[bench]
     template = ROOT / template
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     for case, settings in cases:
+        settings = dict(settings)
+        if settings.get("tstop") is None:
+            end_of_rise = seconds(settings["rise"]) + (vdd - float(settings["knee"])) / float(settings["slope"])
+            settings["tstop"] = f"{(end_of_rise + AFTER_RISE) * 1e6:.1f}u"
         folder = out / case
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "case.sp").write_text(deck(template, case, settings, folder))
@@ -96,8 +122,7 @@ def run(bench, out):
             raise RuntimeError(f"case {case}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / 'case.log'}")
         (out / f"ramps_{case}.txt").write_bytes((folder / "ramps.txt").read_bytes())
         if bench == "startup":
-            t0 = 0.0 if settings["held"] == "1" else seconds(settings["rise"]) * 1.08 / float(os.environ["SIGNOFF_VDD"])
-            (out / f"t0_{case}.txt").write_text(f"t0 = {t0:.9e}\n")
+            (out / f"t0_{case}.txt").write_text(f"t0 = {supply_crossing(settings, vdd):.9e}\n")
     return [case for case, _ in cases]
 
 

@@ -122,15 +122,22 @@ def ramps(data, period=CLOCK_PERIOD, reset_cycles=RESET_CYCLES, until=None):
 
 
 def frame(found, count=RAMPS):
-    """The first whole frame: count sensor ramps followed by count reference ramps, none of them faulted."""
-    for start in range(len(found) - 2 * count + 1):
+    """The first count ramps of one capacitor followed by count of the other, none of them faulted, where the
+    ramp before the first was ended by the comparator on the other capacitor.
+
+    The first ramp after power-on follows no comparator trip, so it is never part of a frame. The first such
+    window is the reference half of the first frame with the sensor half of the next."""
+    for start in range(1, len(found) - 2 * count + 1):
         chosen = found[start:start + 2 * count]
+        first = chosen[0].reference
         kinds = [ramp.reference for ramp in chosen]
-        if kinds == [False] * count + [True] * count and (start == 0 or found[start - 1].reference):
-            if any(ramp.faulted for ramp in chosen):
-                continue
-            return chosen
-    raise ExtractionError(f"no whole frame of {count} sensor and {count} reference ramps without a fault")
+        before = found[start - 1]
+        if kinds != [first] * count + [not first] * count or before.reference == first or before.time is None:
+            continue
+        if any(ramp.faulted or ramp.time is None for ramp in chosen):
+            continue
+        return chosen
+    raise ExtractionError(f"no frame of {count} ramps of each capacitor without a fault after the first ramp")
 
 
 def ratio(chosen):
@@ -143,29 +150,35 @@ def mean_current(data, start, stop, source="i(vdd)"):
     """Mean current drawn from the supply over [start, stop], from the source's branch current."""
     if source not in data:
         raise ExtractionError(f"no column {source}")
-    time, current = data["time"], -data[source]
+    return -window_mean(data, source, start, stop)
+
+
+def window_mean(data, name, start, stop):
+    """Time average of one column over [start, stop]."""
+    time = data["time"]
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, current)
-    return float(np.trapezoid(values, grid) / (stop - start))
+    return float(np.trapezoid(np.interp(grid, time, data[name]), grid) / (stop - start))
 
 
 def first_good_ramp(found, t0, tolerance=1e-3):
-    """Time from t0 to the end of the first ramp after t0 from which every timed ramp stays within tolerance
-    of its own capacitor's settled time (the mean of its last two)."""
-    timed = [ramp for ramp in found if ramp.time is not None]
+    """Time from t0 to the end of the first ramp after t0 from which every ended ramp is timed and within
+    tolerance of its own capacitor's settled time (the mean of its last two). A ramp that times out after
+    that point counts against it."""
+    ended = [ramp for ramp in found if not ramp.running]
     settled = {}
     for kind in (False, True):
-        last = [ramp.time for ramp in timed if ramp.reference == kind][-2:]
+        last = [ramp.time for ramp in ended if ramp.reference == kind and ramp.time is not None][-2:]
         if len(last) == 2:
             settled[kind] = float(np.mean(last))
     if not settled:
         raise ExtractionError("no settled ramp time: fewer than two timed ramps of either capacitor")
-    good = [ramp.reference in settled and abs(ramp.time / settled[ramp.reference] - 1) <= tolerance for ramp in timed]
-    for index, ramp in enumerate(timed):
-        if ramp.end > t0 and all(good[index:]):
+    good = [ramp.time is not None and ramp.reference in settled and abs(ramp.time / settled[ramp.reference] - 1) <= tolerance
+            for ramp in ended]
+    for index, ramp in enumerate(ended):
+        if good[index] and ramp.end > t0 and all(good[index:]):
             return ramp.end - t0
-    raise ExtractionError("no ramp after t0 stays within the tolerance of the settled ramp time")
+    raise ExtractionError("no ramp after t0 from which every later ramp is timed and within the tolerance of the settled ramp time")
 
 
 def _frame_figures(folder, name, args):
@@ -237,8 +250,18 @@ def _convert(args):
     yield f"ratio = {measured:.7g}"
     yield f"ratio_error_pct = {(measured / expected - 1) * 100:.5g}"
     yield f"idd_ua = {mean_current(data, chosen[0].release, later[0]) * 1e6:.5g}"
+    if "fb" not in data:
+        raise ExtractionError("no column fb, the master current's voltage across R_SET")
+    means = {False: [], True: []}
     for ramp in chosen:
-        yield f"# {'reference' if ramp.reference else 'sensor'} ramp at {ramp.release * 1e6:.3f} us: {ramp.time * 1e9:.2f} ns"
+        fb_mean = window_mean(data, "fb", ramp.release, ramp.end)
+        means[ramp.reference].append(fb_mean)
+        yield (f"# {'reference' if ramp.reference else 'sensor'} ramp at {ramp.release * 1e6:.3f} us: {ramp.time * 1e9:.2f} ns,"
+               f" FB {level_at(data['time'], data['fb'], ramp.release) * 1e3:.2f} mV at release, {fb_mean * 1e3:.3f} mV over the ramp")
+    sensor_fb, reference_fb = float(np.mean(means[False])), float(np.mean(means[True]))
+    yield f"fb_sensor_mv = {sensor_fb * 1e3:.6g}"
+    yield f"fb_reference_mv = {reference_fb * 1e3:.6g}"
+    yield f"fb_path_pct = {(sensor_fb / reference_fb - 1) * 100:.4g}"
 
 
 def _ratios(args):

@@ -19,10 +19,11 @@ class Trace:
 
 
 def sequence(durations, references, vdd=1.2, first_release=1e-6, reset=500e-9, latency=300e-9, timeout=8e-6,
-             rg_edge=EDGE, stop=None, supply=None, current=9e-6, extra_resets=()):
+             rg_edge=EDGE, stop=None, supply=None, current=9e-6, extra_resets=(), fb=(0.3, 0.3)):
     """Waveforms for ramps of the given durations (None for a timed-out ramp) on the given capacitors.
 
-    A tuple (start, length) in extra_resets replaces the reset length before ramp number start."""
+    A tuple (start, length) in extra_resets replaces the reset length before ramp number start. FB sits at
+    fb[0] while the sensor is selected and at fb[1] while the reference is."""
     rg, cmp, sel, fault = Trace(vdd), Trace(0.0), Trace(vdd if references[0] else 0.0), Trace(0.0)
     release = first_release
     lengths = dict(extra_resets)
@@ -53,6 +54,7 @@ def sequence(durations, references, vdd=1.2, first_release=1e-6, reset=500e-9, l
         "v(xcore.cmp)": cmp.sample(time) * scale,
         "v(sel)": sel.sample(time) * scale,
         "v(fault)": fault.sample(time) * scale,
+        "v(xcore.fb)": fb[0] + (fb[1] - fb[0]) * sel.sample(time) / vdd,
         "i(vdd)": np.full_like(time, -current),
     }
     return columns

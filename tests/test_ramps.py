@@ -10,8 +10,9 @@ FRAME = [False] * 4 + [True] * 4
 
 
 def frame_data(durations=None, **options):
-    durations = durations or [SENSOR] * 4 + [REFERENCE] * 4
-    return sequence(durations + [SENSOR], FRAME + [False], **options)
+    """A frame and the sensor half of the next, so that a frame follows the first ramp, and one more release."""
+    durations = durations or [SENSOR] * 4 + [REFERENCE] * 4 + [SENSOR] * 4
+    return sequence(durations + [REFERENCE], FRAME + [False] * 4 + [True], **options)
 
 
 def convert(tmp_path, columns, cref=12e-12, *extra):
@@ -37,15 +38,45 @@ def test_ratio_of_a_known_frame(tmp_path, capsys):
 
 
 def test_unequal_ramps_are_averaged_per_capacitor(tmp_path, capsys):
-    durations = [1.5e-6, 1.7e-6, 1.6e-6, 1.6e-6, 3.5e-6, 3.7e-6, 3.6e-6, 3.6e-6]
+    durations = [SENSOR] * 4 + [3.5e-6, 3.7e-6, 3.6e-6, 3.6e-6, 1.5e-6, 1.7e-6, 1.6e-6, 1.6e-6]
     assert convert(tmp_path, frame_data(durations)) == 0
     assert figures(capsys)["ratio"] == pytest.approx(1.6 / 3.6, rel=1e-4)
 
 
 def test_swapped_capacitors_give_the_inverse(tmp_path, capsys):
-    columns = sequence([REFERENCE] * 4 + [SENSOR] * 4 + [REFERENCE], [False] * 4 + [True] * 4 + [False])
+    columns = sequence([REFERENCE] * 4 + [SENSOR] * 4 + [REFERENCE] * 4 + [SENSOR], [False] * 4 + [True] * 4 + [False] * 5)
     assert convert(tmp_path, columns) == 0
     assert figures(capsys)["ratio"] == pytest.approx(REFERENCE / SENSOR, rel=1e-4)
+
+
+def test_first_ramp_after_power_on_is_left_out(tmp_path, capsys):
+    # The first ramp follows no comparator trip. A frame that held it would read 2.5% more sensor time.
+    durations = [1.3 * SENSOR] + [SENSOR] * 3 + [REFERENCE] * 4 + [SENSOR] * 4
+    assert convert(tmp_path, frame_data(durations)) == 0
+    found = figures(capsys)
+    assert found["ratio"] == pytest.approx(SENSOR / REFERENCE, rel=1e-6)
+
+
+@pytest.mark.parametrize("fb, expected", [((0.3, 0.3003), -0.0999), ((0.3003, 0.3), 0.1)])
+def test_master_current_on_each_path(tmp_path, capsys, fb, expected):
+    assert convert(tmp_path, frame_data(fb=fb)) == 0
+    found = figures(capsys)
+    assert found["fb_sensor_mv"] == pytest.approx(fb[0] * 1e3, abs=1e-3)
+    assert found["fb_reference_mv"] == pytest.approx(fb[1] * 1e3, abs=1e-3)
+    assert found["fb_path_pct"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_convert_without_fb_fails(tmp_path):
+    columns = frame_data()
+    del columns["v(xcore.fb)"]
+    assert convert(tmp_path, columns) == 1
+
+
+def test_frame_needs_a_ramp_after_the_first(tmp_path):
+    found = extractor.ramps(extractor.read(write(tmp_path / "ramps.txt",
+                                                  sequence([SENSOR] * 4 + [REFERENCE] * 4 + [SENSOR], FRAME + [False]))))
+    with pytest.raises(ExtractionError, match="after the first ramp"):
+        extractor.frame(found)
 
 
 def test_edges_are_taken_at_half_the_instantaneous_supply(tmp_path):
@@ -72,8 +103,8 @@ def test_mean_current_over_a_window():
 # faults and timeouts
 
 def test_timed_out_ramp_is_reported_and_skipped(tmp_path, capsys):
-    durations = [SENSOR, None, SENSOR, SENSOR] + [REFERENCE] * 4 + [SENSOR] * 4 + [REFERENCE] * 4
-    columns = sequence(durations + [SENSOR], FRAME + FRAME + [False])
+    durations = [SENSOR] * 4 + [REFERENCE, None, REFERENCE, REFERENCE] + [SENSOR] * 4 + [REFERENCE] * 4 + [SENSOR] * 4
+    columns = sequence(durations + [REFERENCE], FRAME + FRAME + [False] * 4 + [True])
     assert convert(tmp_path, columns) == 0
     found = figures(capsys)
     assert found["faulted_ramps"] == 1
@@ -149,9 +180,10 @@ def test_missing_reference_capacitance_fails(tmp_path):
 
 
 def test_frame_with_a_fault_in_every_frame_fails():
-    found = [extractor.Ramp(index * 1e-6, None if index == 0 else index * 1e-6 + 1e-7, kind, index == 0)
-             for index, kind in enumerate(FRAME)]
-    with pytest.raises(ExtractionError, match="no whole frame"):
+    kinds = FRAME + [False] * 4
+    found = [extractor.Ramp(index * 1e-6, None if index == 5 else index * 1e-6 + 1e-7, kind, index == 5)
+             for index, kind in enumerate(kinds)]
+    with pytest.raises(ExtractionError, match="without a fault"):
         extractor.frame(found)
 
 
@@ -188,6 +220,17 @@ def test_startup_reports_the_worst_case(tmp_path, capsys):
         assert figures(capsys)["first_ramp_us"] == pytest.approx((20e-6 + SENSOR) * 1e6, abs=1e-3)
 
 
+def test_timeout_after_settling_counts_against_startup(tmp_path, capsys):
+    durations = [1.05 * SENSOR] + [SENSOR] * 3 + [REFERENCE] * 4 + [SENSOR, None, SENSOR, SENSOR]
+    columns = sequence(durations, FRAME + [False] * 4)
+    write(tmp_path / "ramps_late.txt", columns)
+    (tmp_path / "t0_late.txt").write_text("0.0\n")
+    found = extractor.ramps(extractor.read(tmp_path / "ramps_late.txt"))
+    assert found[9].faulted
+    assert extractor.main(["startup", str(tmp_path), "--cases", "late"]) == 0
+    assert figures(capsys)["first_ramp_us"] == pytest.approx(found[10].end * 1e6, abs=1e-3)
+
+
 def test_startup_without_t0_fails(tmp_path):
     write(tmp_path / "ramps_rise.txt", frame_data())
     assert extractor.main(["startup", str(tmp_path), "--cases", "rise"]) == 1
@@ -196,8 +239,8 @@ def test_startup_without_t0_fails(tmp_path):
 # ratios across runs
 
 def write_ratio_case(folder, case, ratio_value):
-    durations = [ratio_value * REFERENCE] * 4 + [REFERENCE] * 4 + [ratio_value * REFERENCE]
-    write(folder / f"ramps_{case}.txt", sequence(durations, FRAME + [False]))
+    durations = [ratio_value * REFERENCE] * 4 + [REFERENCE] * 4 + [ratio_value * REFERENCE] * 4 + [REFERENCE]
+    write(folder / f"ramps_{case}.txt", sequence(durations, FRAME + [False] * 4 + [True]))
 
 
 def test_linearity_of_a_known_bow(tmp_path, capsys):
