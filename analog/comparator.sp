@@ -15,8 +15,8 @@ xtail1 s1 IBIAS VDD VDD sg13_lv_pmos w=12u l=2u
 xin_p a INP s1 s1 sg13_lv_pmos w=4u l=0.3u
 xin_n b INN s1 s1 sg13_lv_pmos w=4u l=0.3u
 * About 190 kohm, so a and b sit near 0.28 V at balance and the gain is about 6
-xload_a a VSS VSS rppd w=0.5u l=38u b=9
-xload_b b VSS VSS rppd w=0.5u l=38u b=9
+xload_a a VSS VSS rppd w=0.5u l=384u b=0
+xload_b b VSS VSS rppd w=0.5u l=384u b=0
 
 * cross-coupled stage
 * 3 uA bias copy
@@ -41,11 +41,4 @@ xpull_up x IBIAS VDD VDD sg13_lv_pmos w=8u l=2u
 * near-minimum inverter, 2:1 so that it trips near VDD/2 and loads x with about 2 fF
 xinv_n CMP x VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_p CMP x VDD VDD sg13_lv_pmos w=1u l=0.13u
-
-* wire loads
-xwire_a a VSS cparasitic c=2f
-xwire_b b VSS cparasitic c=2f
-xwire_y y VSS cparasitic c=1f
-xwire_z z VSS cparasitic c=1f
-xwire_x x VSS cparasitic c=2f
 .ends comparator

@@ -11,9 +11,4 @@ xmaster_cascode FB PC master_drain VDD sg13_lv_pmos w=4u l=1u
 xoutput output_drain PB VDD VDD sg13_lv_pmos w=4u l=2u
 * its cascode gate is a line of its own, away from the master's PC
 xoutput_cascode RAMP PCO output_drain VDD sg13_lv_pmos w=4u l=1u
-
-
-* wire loads
-xwire_master_drain master_drain VDD cparasitic c=1f
-xwire_output_drain output_drain VDD cparasitic c=1f
 .ends mirror

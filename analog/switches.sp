@@ -39,11 +39,4 @@ xdummy RAMP dummy_gate RAMP VSS sg13_lv_nmos w=0.8u l=0.13u
 * idle clamps, small since they only hold an idle capacitor against leakage
 xclamp_sens SENS ref_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xclamp_ref REF sens_gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-xwire_ramp RAMP VSS cparasitic c=3f
-xwire_sens_gate sens_gate VSS cparasitic c=1f
-xwire_ref_gate ref_gate VSS cparasitic c=1f
-xwire_rg rg VSS cparasitic c=0.5f
-xwire_dummy_gate dummy_gate VSS cparasitic c=0.5f
 .ends switches
