@@ -33,7 +33,7 @@ xreset RAMP rg VSS VSS sg13_lv_nmos w=2u l=0.13u
 * release charge dummy
 * Both ends sit on RAMP and its gate rises one inverter after rg falls, so it takes back
 * the channel charge that the reset gate leaves on RAMP. Its width (0.8u rather than
-* half of 2u) brings the release charge from -1.6 fC to within 0.1 fC at every corner.
+* half of 2u) brings the release charge from -1.6 fC to within 0.16 fC at every corner, drawn.
 xdummy RAMP dummy_gate RAMP VSS sg13_lv_nmos w=0.8u l=0.13u
 
 * idle clamps, small since they only hold an idle capacitor against leakage
