@@ -37,7 +37,7 @@ convert: setup rtl
 # block benches and the bad-input cases of convert, run with signoff sim and recorded in the README
 blocks: setup rtl
 	for corner in tt ss_cold ff_hot; do \
-	    signoff sim signoff/knitratio.toml comparator switches ref_array loop_gain supply_ramp --corner $$corner --out $(BUILD)/blocks_$$corner -j 1; \
+	    signoff sim signoff/knitratio.toml comparator switches ref_array loop_gain supply_ramp supply_step --corner $$corner --out $(BUILD)/blocks_$$corner -j 1; \
 	done
 
 # Both runs miss the conversion rows by design, so make goes on past their exit status.

@@ -10,26 +10,35 @@ xrset FB VSS VSS rppd w=0.5u l=58.4u b=9
 xvth_cap VTH VSS cap_cmim w=36.5u l=36.5u
 
 * first stage
-* 0.25 uA copy of PB, a single device because the pair's source sits near 0.8 V at ss_cold
-xtail tail PB VDD VDD sg13_lv_pmos w=1u l=2u
-* gm/ID 15 at 0.125 uA, kept low so that crossover stays below the FB pole, L 4u for offset
+* 0.1 uA copy of PB, so that 1 pF of compensation sets crossover near 0.6 MHz
+xtail tail PB VDD VDD sg13_lv_pmos w=0.4u l=2u
 xinput_vth mirror_gate VTH tail tail sg13_lv_pmos w=1u l=4u
 xinput_fb stage1 FB tail tail sg13_lv_pmos w=1u l=4u
-* gm/ID 17, L 4u for gm/gds 50
-xload_diode mirror_gate mirror_gate VSS VSS sg13_lv_nmos w=0.5u l=4u
-xload stage1 mirror_gate VSS VSS sg13_lv_nmos w=0.5u l=4u
-
-* second stage
-* gm/ID 18 at 0.5 uA
-xdriver PB stage1 VSS VSS sg13_lv_nmos w=2u l=4u
-* A PMOS load gated by PB would be a diode on its own gate and leave this stage with a
-* gain near 1, so the load is a resistor. 860 kohm carries 0.5 uA at the unit's VSG.
-xpull_up VDD PB VSS rppd w=0.5u l=83u b=19
+* Loads and driver run at one current density in moderate inversion (l=12u), so stage1 rests
+* near the diode's 0.3 V even at ff_hot and the load keeps 0.09 V above VDSsat.
+xload_diode mirror_gate mirror_gate VSS VSS sg13_lv_nmos w=0.15u l=12u
+xload stage1 mirror_gate VSS VSS sg13_lv_nmos w=0.15u l=12u
 
 * compensation
-xmiller_cap PB compensation cap_cmim w=36.5u l=36.5u
-* 180 kohm, above 1/gm2 at 70 C (130 kohm), so the zero lies in the left half plane
-xnull compensation stage1 VSS rppd w=0.5u l=57.7u b=5
+* Cc holds stage1 to ground. PB follows VDD through its own diode, so neither a slow supply
+* rise nor a step drives current through Cc.
+xstage1_cap stage1 VSS cap_cmim w=25.5u l=25.5u
+
+* output stage
+* The driver sinks 0.5 uA from a PMOS diode on PB, which the master mirrors at twice the width.
+* No copy of PB may load stage1 or PB here: it would close a positive loop with a gain near one.
+xdriver drive stage1 VSS VSS sg13_lv_nmos w=1.5u l=12u
+* Cascoded because an NMOS of this kit has gm/gds near 50 at any length, and a 0.12 V supply
+* step would otherwise move the driver current by 2%.
+xdriver_cascode PB driver_cascode drive VSS sg13_lv_nmos w=1u l=1u
+xpb_diode PB PB VDD VDD sg13_lv_pmos w=2u l=2u
+
+* driver cascode gate
+* Two stacked diodes on a 50 nA copy keep about 0.09 V above VDSsat for the driver at ff_hot
+* and for the cascode at ss_cold, where PB sits only 0.59 V above ground.
+xdriver_cascode_copy driver_cascode PB VDD VDD sg13_lv_pmos w=0.2u l=2u
+xdriver_cascode_top driver_cascode driver_cascode cascode_stack VSS sg13_lv_nmos w=0.15u l=8u
+xdriver_cascode_bottom cascode_stack cascode_stack VSS VSS sg13_lv_nmos w=0.15u l=6u
 
 * cascode bias
 * 0.25 uA copy of PB, mirrored into a strong-inversion diode from VDD
@@ -51,12 +60,29 @@ xcomparator_sink ICMP cascode_mirror VSS VSS sg13_lv_nmos w=0.8u l=4u
 
 * start-up
 * The long PMOS pair on VTH pulls start_sense up at all times (60 nA at tt). Once the
-* cascode bias carries current, its copy holds start_sense near ground, so the pull on PB
-* acts only near zero current. Sensing FB against VTH instead was too weak at ss_cold
-* for the operating point to converge.
+* cascode bias carries current, its copy holds start_sense near ground. Until then two
+* followers lift stage1 and the driver's cascode gate, so that the driver itself pulls PB
+* down and the start-up lets go only when the loop runs. A pull on PB let go at about 5% of
+* the current at ss_cold, and the first stage then took 40 us to charge Cc from its small tail.
 xstart_load_top start_stack VTH VDD VDD sg13_lv_pmos w=0.15u l=20u
 xstart_load start_sense VTH start_stack VDD sg13_lv_pmos w=0.15u l=20u
 xstart_sink start_sense cascode_mirror VSS VSS sg13_lv_nmos w=1u l=4u
-xstart_pull PB start_sense VSS VSS sg13_lv_nmos w=0.15u l=2u
+xstart_push VDD start_sense stage1 VSS sg13_lv_nmos w=0.5u l=1u
+xstart_cascode VDD start_sense driver_cascode VSS sg13_lv_nmos w=0.15u l=1u
+
+* wire loads
+* estimates until the block is drawn: about 0.1 fF/um of routing, PB and cascode_mirror each
+* reaching five or six gates
+xwire_tail tail VSS cparasitic c=1f
+xwire_mirror_gate mirror_gate VSS cparasitic c=1f
+xwire_stage1 stage1 VSS cparasitic c=2f
+xwire_drive drive VSS cparasitic c=1f
+xwire_pb PB VSS cparasitic c=2f
+xwire_driver_cascode driver_cascode VSS cparasitic c=1f
+xwire_cascode_mirror cascode_mirror VSS cparasitic c=3f
+xwire_start_sense start_sense VSS cparasitic c=1f
+* The input pair's n-well is tied to tail. About 6 x 7 um of well at the kit's 0.07 fF/um^2
+* and 0.47 fF/um of edge comes to 15 fF.
+xwell_input tail VSS cparasitic c=15f
 
 .ends bias_loop

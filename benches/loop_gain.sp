@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vth_source vth_in 0 0.3
 rvth vth_in vth 10k
 
-* loop broken between the OTA output and PB
+* loop broken at PB, between the output stage with its diode and the mirror
 xbias vdd 0 vth fb ota_out pc pco icmp bias_loop
 vtest pb ota_out dc 0 ac 1
 itest 0 ota_out dc 0 ac 0

@@ -19,7 +19,8 @@ cpor rst_n 0 2p
 xsensor sens 0 sensor c=5p
 
 * held: PB, PC and the bias lines of their own at VDD with every other node discharged, the loop's dead state
-.ic v(vdd)={held * vdd} v(xcore.pb)={held * vdd} v(xcore.pc)={held * vdd} v(xcore.pco)={held * vdd} v(xcore.icmp)={held * vdd}
+* PCO is left out: its hold capacitor to VDD carries it up with the supply.
+.ic v(vdd)={held * vdd} v(xcore.pb)={held * vdd} v(xcore.pc)={held * vdd} v(xcore.icmp)={held * vdd}
 
 .tran 5n {tstop} uic
 
