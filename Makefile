@@ -12,7 +12,7 @@ CORNER ?= tt
 all: rtl layout
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest gdstk
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy pytest gdstk
 
 rtl: $(COSIM)
 

@@ -83,8 +83,10 @@ end
 
 * the step ramps and their kinds must be where the counter put them
 let order = reference[5] + reference[6] + reference[7] + reference[8] - reference[9] - reference[10] - reference[11] - reference[12] + reference[13]
+* no figure at all when they are not
 if order ne 5
   echo "error: ramps 5 to 8 and 13 must be reference ramps and 9 to 12 sensor ramps"
+  quit 1
 end
 let sensor_us = sensor_settled * 1e6
 let reference_us = reference_settled * 1e6

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while the first circuit was built, with its cause and the fix. The figures of the
-block notes come from the runs made while each block was designed, some of them stand-alone decks that were not
-kept, so they describe the discarded versions and can't all be repeated from the repository. The figures of the
+Each note is a failure met while the circuit was built, with its cause and the fix. The figures of the block
+notes come from the runs made while each block was designed, some of them stand-alone decks that were not kept,
+so they describe the discarded versions and can't all be repeated from the repository. The figures of the
 current design are those of the benches named in the README.
 
 Bias loop
@@ -28,18 +28,56 @@ Start-up pull-up too strong
    against a sink twice as strong keep it at 63 nA at tt and turn the pull on PB off (57 pA at tt).
 
 Slow supply rise
-   With the supply rising over 1 ms, PB follows VDD and the Miller capacitor carries Cc * dVDD/dt, about
-   2.4 nA. The first stage can only supply that with an offset of about 1 mV, so the master current runs
-   0.4% high for the whole rise, and no ramp is within 0.1% of its settled time until the rise ends. The
-   startup bench's rise_1m case gives 102 us at tt and 185 us at ff_hot against the 50 us row. The bench
-   supply_ramp shows the error alone (high_pct, +0.40% at tt). Three changes were tried, and none
-   brought the error under 0.1% while keeping the phase margin at 60 degrees: a replica capacitor from
-   VDD into the first stage's diode side, an output stage that drives PB as a current so that Cc sits
-   between two ground-referred nodes, and Cc into a cascode source that follows VDD. The records are in signoff/attempts, and the row is
-   open and listed.
+   With the supply rising over 1 ms, PB followed VDD and the Miller capacitor, from PB to stage1, carried
+   Cc * dVDD/dt, about 2.4 nA. The first stage could only supply that with an offset of about 1 mV, so the
+   master current ran 0.4% high for the whole rise, and no ramp was within 0.1% of its settled time until
+   the rise ended (102 us at tt and 185 us at ff_hot against the 50 us row). The same capacitor held PB to
+   stage1 when the supply stepped, and a 0.12 V step moved the ramp under it by up to 19%. Three changes
+   kept a capacitor across the two supply references or lost the phase margin (signoff/attempts,
+   startup_2 to startup_4). The loop now drives PB as a current into a diode of its own, which follows VDD,
+   and the compensation capacitor goes from stage1 to ground (startup_5). The master current moves by under
+   0.004% in a 1.2 V/ms rise, and a 0.12 V step moves a ramp by under 0.09%.
+
+Start-up with the new output stage
+   The pull on PB that started the old loop left the new one's operating point at ss_cold to ngspice's
+   transient fallback with the drawn cells in place, and it let go at about 5% of the current, so the
+   first stage then took some 40 us to charge its capacitor from the 0.1 uA tail. The pull is gone, and
+   followers from VDD, gated by start_sense, lift stage1 and the driver's cascode gate. The cascode gate
+   needs its own follower because it comes from a PB copy, which is off in the dead state.
+
+Comparator and charging cascode on the loop's lines
+   The comparator's tails and its x pull-up hung on PB, and the charging output's cascode on PC. In the
+   convert run at tt (5 pF) FB rose from 0.300 to 0.337 V within 20 ns of each comparator trip and dipped to
+   0.266 V after each reset edge, and it was still 0.3011 V at the next release. Averaged over each ramp the
+   two paths were charged with currents 0.06% apart. The comparator now takes 0.5 uA from a sink of the
+   bias loop into a diode of its own (port IBIAS), and the charging cascode takes PCO, a copy of PC held to
+   VDD by 1 pF. With that change alone, FB moved by at most 0.2 mV at a trip and the first ramp after
+   power-on, which follows no trip, came within 0.01 ns of the later ones (it was 0.47 ns longer). With the
+   new output stage as well, FB moves by -0.14 to +0.10 mV within 300 ns of a trip or a reset, the trip's
+   kick stays on ICMP, and the two paths' mean FB agree to 0.0004% (fb_path_pct of the convert bench).
+
+Comparator sink drew more than planned
+   The first comparator sink was twice the cascode diode's width and carried 0.64 uA, not 0.5 uA, because
+   that diode runs at 0.29 uA. The comparator's tails then carried 3.6 uA each, and the converter drew
+   11.7 uA at tt against the 12 uA limit. At 1.6 times the diode's width the sink carries 0.52 uA and the
+   converter draws 10.2 uA.
 
 Comparator
 ----------
+
+Wiring on the preamp nodes
+   The first drawn comparator ran its nets on tracks the width of the cell. They put about 30 fF on a, b,
+   y, z and x, and the delay at the 2 pF slope came out at 37 ns. Short local wires brought it to 14.7 ns
+   at tt (16.4 ns at ss_cold), against the 20 ns target.
+
+Load resistors drawn straight
+   The schematic's loads were rppd with b=9, ten bent segments of 38 um. They are drawn as ten straight
+   segments of 38.4 um, interleaved ABBA with a grounded dummy at each side, and the schematic now names
+   one straight device of l=384u, which LVS compares with the ten segments in series. The extraction makes
+   each resistor body a floating node, so the coupling between neighbouring A and B segments is not in the
+   extracted netlist. knitratio/coupling.py puts it back on a segmented schematic comparator: it adds
+   1.13 ns to the 2 pF delay at tt and 1.32 ns at ss_cold, and the same within 0.015 ns at 1.32 V, so it
+   barely moves with the supply. The item stays on the open list as a tool row.
 
 Output inverter driven from a mirror-loaded stage
    The first cut drove the inverter from a mirror-loaded second stage. That node rests at a + VSG, about
@@ -69,6 +107,21 @@ Release charge read as leakage
    gate, about 1.5 nA. The switches bench now fits the drift from 150 to 250 ns and extrapolates it back to
    the rg edge.
 
+Select gates leaking at hot
+   The select gates were drawn at l=0.35u for matching. The kit's NMOS threshold falls as L grows, so off,
+   with 0.3 V across it, that gate leaked 13 nA at ff and 70 C, 1.2% of the charging current, against
+   1.9 nA at minimum length. The nominal leak cancels, since each phase has one off gate on RAMP, but the
+   two gates' mismatch does not (about 0.11% of the ratio, 1 sigma, at ff and 70 C). The gates are back at
+   minimum length, w=4u ng=2, 658 ohm at 0.3 V and ss_cold and 235 ohm at ff_hot.
+
+Trim switches leaking off the reference
+   An off trim group's bottom plate floats and follows REF up to 0.3 V, so its switch leaks charge off the
+   reference alone. With thin minimum-length switches the temperature drift at ff_hot was 0.200% at code 0,
+   where all four groups are off, against 0.095% at code 8. Stacking two thin devices cut that leak by only
+   20%, since the narrow device's channel leak barely falls with width. Thick-oxide sg13_hv_nmos switches
+   leak about 2 pA for one unit at ff and 70 C, where a thin one leaks 200 pA, and the drift at ff_hot and
+   code 0 is now 0.093%.
+
 Sequencer and benches
 ---------------------
 
@@ -89,3 +142,20 @@ Edges during the supply rise
    While the supply rose from 0, the reset drive crossed half of VDD at a few hundred mV and the extractor
    read a reset of 6.25 us. Edges below the 0.9 V of the power-on reset are not the sequencer's and are now
    ignored.
+
+First frame after power-on
+   The convert figures used the first frame after power-on, whose first ramp follows no comparator trip. At
+   tt and 5 pF it was 0.47 ns longer than the later ones, and 1.5 ns at ff_hot and 2 pF. The extractor now
+   takes the first window of four ramps of one capacitor and four of the other whose first ramp follows a
+   trip on the other capacitor, which is the reference half of the first frame with the sensor half of the
+   next. The benches run 8 to 20 us longer for it.
+
+Late timeouts forgiven at start-up
+   The start-up figure dropped timed-out ramps before it checked that every later ramp was good, so a ramp
+   that timed out after the loop had settled did not count. Every ramp that has ended now counts, and a
+   timeout is never a good ramp.
+
+Trim code from the command line
+   signoff hands a parameter given with --at to a command bench as SIGNOFF_CODE=0.0, and to the decks'
+   header as .param code=0.0, which the convert harness's own .param code=8 follows. knitratio/cases.py puts
+   the code at the end of each case's deck, so the trim runs of the temperature bench take it.

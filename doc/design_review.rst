@@ -97,3 +97,127 @@ last column names the test or run that covers each finding, and says where that 
        the bias lines of their own at VDD, every other node discharged) and a run whose supply rises at
        1.2 V/ms through the whole operating range, and reports the worst of the three.
      - startup bench at every corner (benches/startup.sp with the cases in knitratio/cases.py).
+   * - R1
+     - Off, with 0.3 V across it, the l=0.35u select gate leaks 13 nA at ff and 70 C, 1.2% of the charging
+       current, since the kit's NMOS threshold falls as L grows. The nominal leak cancels, but the two gates'
+       mismatch (1.2 nA, 1 sigma, 0.11% of the ratio) does not, and the mismatch rows run at tt and 27 C,
+       where it is 0.045 nA.
+     - risks mismatch_spread_stretch and temperature_drift at ff
+     - Select gates back at minimum length (w=4u l=0.13u ng=2): 1.9 nA at ff and 70 C, 658 ohm at 0.3 V and
+       ss_cold.
+     - ``make mismatch-corners``: the 30-sample mismatch case at ss_cold and ff_hot, recorded in the README.
+   * - R2
+     - The bottom plates of the off trim groups float and follow REF up to 0.3 V, so their minimum-length
+       switches leak off the reference alone at hot. temperature_drift at ff_hot was 0.200% at code 0 against
+       0.095% at code 8.
+     - risks temperature_drift
+     - Thick-oxide sg13_hv_nmos trim switches, about 2 pA a unit at ff and 70 C. Two stacked thin devices cut
+       the leak by only 20%.
+     - ``make trim-codes``: the temperature bench at codes 0, 8 and 15 at ss_cold and ff_hot, recorded in the
+       README.
+   * - R3
+     - The Miller capacitor joined PB, which follows VDD, to stage1, which is ground-referred. In a 1 ms
+       supply rise it carried 2.4 nA, the first stage sank that with 1 mV of offset, the current ran 0.4%
+       high, and the first good ramp came 102 to 185 us after the supply passed 1.08 V.
+     - startup row missed
+     - A new output stage (see the review of the changed bias loop below): stage1 drives a cascoded NMOS
+       into a PMOS diode on PB, so PB follows VDD by itself, and the compensation capacitor goes from stage1
+       to ground. No capacitor spans the two supply references.
+     - startup bench at every corner, with its slow-rise case (1.2 V/ms through the whole operating range);
+       supply_ramp bench (``make blocks``), whose high_pct went from +0.40% to under +0.001%.
+   * - R4
+     - PB and PC were shared with the comparator's tails and x pull-up and with the charging cascode. FB
+       jumped from 0.300 to 0.337 V at each trip, dipped to 0.266 V after each reset, and the two paths were
+       charged with currents 0.06% apart.
+     - risks nonlinearity and model_agreement
+     - The comparator takes 0.5 uA into a diode of its own (IBIAS), and the charging cascode takes PCO, a copy
+       of PC held to VDD by 1 pF.
+     - convert bench, which prints FB at each release and its mean over each path (fb_path_pct).
+   * - R5
+     - The convert figures came from the first frame after power-on, whose first ramp follows no trip
+       (0.47 ns long at tt and 5 pF). The start-up figure dropped timed-out ramps before it checked that
+       every later ramp was good.
+     - biases conversion and startup
+     - A frame is the first four ramps of one capacitor and four of the other whose first ramp follows a trip
+       on the other capacitor. Every ended ramp counts in the start-up figure, and a timeout is never good.
+     - tests/test_ramps.py::test_first_ramp_after_power_on_is_left_out and
+       test_timeout_after_settling_counts_against_startup.
+   * - R6
+     - The OTA load had 0.186 V across it at ff_hot against the 0.154 V it needs, because stage1 rode at the
+       driver's gate.
+     - minor
+     - Removed by R3's OTA: loads and driver run at one current density, and the load keeps 0.087 V above
+       VDSsat at ff_hot.
+     - Operating point at ss_cold and ff_hot (signoff/attempts/startup_5_margins.py, recorded in
+       signoff/attempts/startup_5.md).
+   * - R7
+     - The bias loop and the mirror carried no wire loads, and the n-wells tied to s1 and to the OTA tail no
+       well capacitance.
+     - minor
+     - Estimates in the bias loop, 15 fF for the input pair's well among them. The mirror and the comparator
+       are drawn, so their extraction gives their wiring in place of the estimates.
+     - analog/bias_loop.sp; the extracted netlists of the drawn cells.
+   * - R8
+     - The select and reset gates are single NMOS where the specification names transmission gates.
+     - minor
+     - Kept as NMOS, with the reason beside them and in the README's block list: RAMP stays below 0.5 V, so a
+       PMOS half would see at most 0.3 V of VSG, never conduct, and only add charge and leakage.
+     - analog/switches.sp and the README.
+   * - R9
+     - A 0.12 V supply step with a 1 us edge changed the reference ramp under it by +19% (down) and -9% (up)
+       at tt, with no FAULT, because PB was held by Cc to a ground-referred node.
+     - risks every reading under a changing field or load
+     - R3's fix: PB follows VDD through its own diode.
+     - supply_step bench (``make blocks``), recorded at the three corners in the README.
+   * - R10
+     - This table's row 6 gave the bridges a 4 mV band, benches/linearity.sp could not run, the README's
+       "stretch met" held at tt and 27 C only, and the start-up pending line disagreed with the README.
+     - minor
+     - Row 6 corrected, the unused deck removed, the README says at which corner each figure holds, and the
+       start-up row is met and off the list.
+     - this table, the README and signoff/pending.
+
+Review of the changed bias loop
+-------------------------------
+
+The new output stage changed the bias loop's architecture, so the same cases were worked through it again on
+transistors: stability and start-up at each corner with the drawn cells in place, headroom at ss_cold and
+ff_hot, and the supply's slow rise and steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A second stage biased from a copy of PB (a PMOS common-source stage with an NMOS sink, or a current
+       source load on the driver) closes a positive loop through the copy with a gain near one, because every
+       PB copy runs at the master's gm/ID.
+     - blocks bias_phase_margin
+     - The driver's load is a diode on PB, and no PB copy loads stage1 or PB.
+     - loop_gain bench at every corner.
+   * - C2
+     - With the drawn cells, the start-up's pull on PB left the operating point at ss_cold to ngspice's
+       transient fallback, which stopped at 44 nA. A follower into stage1 fixed that, but the pull let go at
+       about 5% of the current, and the first stage needed some 40 us to charge the capacitor from its
+       0.1 uA tail (47.9 us at ss_cold).
+     - blocks startup
+     - The pull on PB is gone, and a follower from VDD gated by start_sense lifts stage1.
+     - startup bench at every corner (held case).
+   * - C3
+     - The driver's cascode gate comes from a PB copy, so with PB at VDD the cascode stayed off and the
+       lifted stage1 could not pull PB. The rise from zero gave 35 us at ss_cold, 49 ramps timed out.
+     - blocks startup
+     - A second follower lifts the cascode gate. Both carry under 0.05 nA once the loop runs.
+     - startup bench at every corner (rise from zero).
+   * - C4
+     - The driver at minimum headroom sat in triode at ss_cold (VDS 0.086 V against 0.175 V) with its
+       cascode gate from one diode.
+     - risks supply_shift at ss_cold
+     - The cascode gate is two stacked diodes on a 50 nA copy: 0.093 V of margin for the cascode at ss_cold
+       and 0.089 V for the driver at ff_hot.
+     - Operating point at ss_cold and ff_hot (signoff/attempts/startup_5_margins.py).
