@@ -1,5 +1,6 @@
 # knitratio: build from source, tests and sign-off
 
+SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 COSIM := $(BUILD)/rtl/knitratio_cosim.vvp
@@ -66,8 +67,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@status=0; start=$$(date +%s); for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "Sign-off took $$(( $$(date +%s) - start )) s; CPU time of the sign-off's processes (user, system):"; times | tail -1; \
+	@status=0; TIMEFORMAT="Sign-off took %R s, with %U s of user and %S s of system CPU time in its processes"; \
+	time { for config in $(CONFIGS); do signoff run $$config || status=1; done; }; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: setup rtl pytest signoff

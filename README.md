@@ -9,19 +9,19 @@ output.
 
 ```
                  VTH (0.3 V)
-                  |                         \
-       +----------v---------+                \ INN
-       | bias_loop          |  PB, PC         \
-       | OTA, start-up,     |---------+    +---v--------+
-       | R_SET = 300 kohm   |<-FB--+  |    | comparator |--CMP--> sequencer (SystemVerilog)
-       +--------------------+      |  |    +---^--------+            |  RST, SEL
-                          +--------+--v+       | INP                 |
-                          | mirror      |------+ RAMP                |
-                          | master, out |      |                     |
-                          +-------------+ +----+-----+               |
-           SENS pin (sensor) -------------| switches |<--------------+
-           REF (ref_array, T[3:0]) -------|          |
-                                          +----------+
+                  |                               \
+       +----------v---------+                      \ INN
+       | bias_loop          |  PB, PC, PCO          \
+       | OTA, start-up,     |---------+   ICMP  +----v-------+
+       | R_SET = 300 kohm   |---------|-------->| comparator |--CMP--> sequencer (SystemVerilog)
+       +--------------------+<-FB--+  |         +----^-------+            |  RST, SEL
+                          +--------+--v+             | INP                 |
+                          | mirror      |------------+ RAMP                |
+                          | master, out |            |                     |
+                          +-------------+      +-----+----+                |
+           SENS pin (sensor) ------------------| switches |<---------------+
+           REF (ref_array, T[3:0]) ------------|          |
+                                               +----------+
 ```
 
 The sequencer holds the ramp node at ground for four 8 MHz cycles, releases a ramp on a clock edge and ends it
@@ -32,7 +32,7 @@ goes on, so a shorted sensor never stops the reference ramps.
 ## Running it
 
 ```
-make convert      # installs numpy, scipy and pytest, builds the sequencer, runs one frame at tt with 5 pF and prints the ratio
+make convert      # installs numpy, scipy, pytest and gdstk, builds the sequencer and the layouts, runs one frame at tt with 5 pF
 make test         # pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
@@ -44,86 +44,166 @@ by the project:
 | `signoff` | the project's sign-off command; `signoff run signoff/knitratio.toml` judges every locked row |
 | ngspice 45 with XSPICE d_cosim and ivlng | every bench |
 | Icarus Verilog 13 | the sequencer, through d_cosim |
-| IHP SG13G2 in `$PDK_ROOT` | device models (cornerMOSlv, cornerRES, cornerCAP) and the standard cell sg13g2_buf_1 |
-| Python 3.11 with numpy, scipy and pytest | the ramp-time extractor, the loop-gain reader, the gm/ID tables and the tests |
+| KLayout, Magic and netgen | DRC, extraction and LVS of the drawn cells, run by `signoff` |
+| IHP SG13G2 in `$PDK_ROOT` | device models (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP) and the standard cell sg13g2_buf_1 |
+| Python 3.11 with numpy, scipy, pytest and gdstk | the ramp-time extractor, the loop-gain reader, the layout script, the gm/ID tables and the tests |
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed
 is on the list of open items, signoff/pending, which CI prints after the verdict. That list also names every part
 of the specification that is not built yet.
 
+## Blocks
+
+| cell | contents | ports | drawn |
+|---|---|---|---|
+| bias_loop | two-stage OTA with its start-up, R_SET (rppd, 300 kohm), cascode bias, bias lines of their own for the comparator and the charging cascode | VDD VSS VTH FB PB PC PCO ICMP | no |
+| mirror | cascoded PMOS master (into R_SET) and 1:1 charging output | VDD PB PC PCO FB RAMP | yes |
+| comparator | PMOS-input preamp with rppd loads, cross-coupled second stage, output inverter, on its own bias diode | VDD VSS INP INN IBIAS CMP | yes |
+| switches | select gates for SENS and REF, reset gate with its charge dummy, idle clamps, gate drivers | VDD VSS RAMP SENS REF RST SEL | yes |
+| ref_array | 52 cap_cmim units and four binary trim groups switched at the bottom plate by thick-oxide switches | REF VSS T0 T1 T2 T3 | no |
+
+The bias loop's first stage is a PMOS pair on a 0.1 uA tail. It drives a cascoded NMOS that sinks 0.5 uA from a
+PMOS diode on PB, and the master mirrors that diode. PB therefore follows VDD by itself, and the compensation
+capacitor (1 pF) goes from the first stage's output to ground, so a slow supply rise or a supply step drives no
+current through it. The specification describes the loop as a Miller OTA. The first circuit had a Miller
+capacitor from PB to the first stage, which joined the two supply references and failed the start-up row in a
+slow supply rise (doc/design_review.rst, R3).
+
+The select and reset gates are single NMOS devices, where the specification names transmission gates. RAMP
+stays below 0.5 V, so the PMOS half of a transmission gate would see at most 0.3 V of VSG with its gate at 0 V,
+never conduct, and only add channel charge and leakage to the ramp node. The select gates are minimum length,
+because at ff and 70 C a longer gate leaks far more (13 nA at l=0.35u against 1.9 nA at minimum length).
+
+The comparator, the mirror and the switches are drawn by layout/draw.py (`make layout`, into build/gds). Each has
+a configuration of its own (signoff/CELL.toml) that requires zero DRC errors, an LVS match and one row on the
+extracted netlist, and signoff/knitratio.toml simulates their extracted netlists in every bench. The plots
+doc/layout_comparator.png, doc/layout_mirror.png and doc/layout_switches.png are written by doc/layout_png.py
+(`make layout-png`). The mirror has no VSS port, so the extraction leaves its wires' capacitance to the
+substrate on a floating node (about 1 fF from FB and PB together).
+
+| drawn cell (row) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| comparator: delay at the 2 pF slope, 1.08 V (comparator.td_2p_1v08_ns) | 20 ns | 14.71 | 16.43 | 13.19 |
+| comparator: the same at 1.32 V (comparator.td_2p_1v32_ns) | 20 ns | 14.15 | 15.55 | 12.78 |
+| mirror: output against master, RAMP at 0.3 V (mirror.ratio_error_pct) | -1 to 1 % | 0.0004 | 0.0003 | 0.0005 |
+| switches: select gate at 0.3 V, sensor and reference (switches.rsw_sens_ohm, rsw_ref_ohm) | 1000 ohm | 323 | 658 | 235 |
+
+Each configuration ends in SIGNOFF PASS in that run, with zero DRC errors in the kit's KLayout deck (antenna and
+density rules are not run) and an LVS match. The cells measure 1856 um² (comparator), 148 um² (mirror) and
+284 um² (switches). The 20 ns and 1 kohm bounds are the design targets of the error budget (knitratio
+architecture, section Budgets), not rows of the specification, and the mirror's 1% is our own bound on a figure
+that cancels in the ratio.
+
 ## Results
 
-Every figure below is from the schematic: the leaf blocks as hand-written transistor netlists with estimated
-wire loads, the sequencer in Icarus through d_cosim, and no layout yet. The rows' figures are those of
-`signoff run signoff/knitratio.toml` in a run of .ci/run on a clean clone (the mismatch rows' 30 samples are
-at tt). The supply current at ss_cold and ff_hot, which no row asks for, and the block figures further down
-come from `signoff sim signoff/knitratio.toml BENCH --corner CORNER --samples 0`.
+The rows' figures are those of `signoff run` in the run of .ci/run on a clean clone named under Simulation time.
+The comparator, the mirror and the switches are their extracted netlists, the bias loop and the reference array
+their schematics with estimated wire loads, and the sequencer runs in Icarus through d_cosim. The mismatch rows'
+30 samples run at tt, as the rows ask.
 
 | row (bench.figure) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conversion (convert.ratio_error_pct) | -5 to 5 % | 0.936 | 1.014 | 0.845 | met |
-| nonlinearity, 2 to 12 pF (linearity.inl_pct_fs) | 0.3 % FS | 0.025 | 0.021 | 0.040 | met on the schematic; the row asks for extracted layout |
-| mismatch spread at 5 pF (convert.ratio, sigma/mean of 30 samples) | 0.002 (stretch 0.001) | 0.000136 | | | met, stretch met |
-| supply shift, 1.08 to 1.32 V (supply.shift_pct) | 0.2 % | 0.038 | 0.015 | 0.047 | met |
-| temperature drift, 0 to 70 C (temperature.drift_pct) | 0.3 % | 0.080 | 0.103 | 0.095 | met |
-| supply current (convert.idd_ua) | 12 uA at tt | 9.55 | 8.69 | 10.65 | met |
-| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 102.5 | 14.9 | 184.7 | missed at tt and ff_hot, in the 1 ms rise; listed in signoff/pending |
-| bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 97.3 | 109.8 | 79.8 | met |
+| conversion (convert.ratio_error_pct) | -5 to 5 % | 0.727 | 0.808 | 0.662 | met |
+| nonlinearity, 2 to 12 pF (linearity.inl_pct_fs) | 0.3 % FS | 0.016 | 0.007 | 0.032 | met, extracted cells |
+| mismatch spread at 5 pF (convert.ratio, sigma/mean of 30 samples) | 0.002 (stretch 0.001) | 0.000143 | | | met and stretch met at tt; ss_cold and ff_hot under Runs outside CI |
+| supply shift, 1.08 to 1.32 V (supply.shift_pct) | 0.2 % | 0.011 | 0.008 | 0.020 | met |
+| temperature drift, 0 to 70 C (temperature.drift_pct) | 0.3 % | 0.095 | 0.083 | 0.106 | met |
+| supply current (convert.idd_ua) | 12 uA at tt | 9.87 | | | met |
+| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 5.12 | 6.53 | 4.72 | met |
+| bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 74.6 | 75.3 | 74.4 | met |
 | model against transistors, resolution, sequencer bench and flow | | | | | not built yet, listed in signoff/pending |
 
-The start-up figure is the worst of three cases. From an all-zero state with the supply rising in 10 us, the
-first good ramp ends 5.2 us (tt), 5.6 us (ss_cold) and 4.8 us (ff_hot) after the supply passes 1.08 V. With the
-supply already up and the loop held in its zero-current state (PB and PC at VDD), it ends after 7.1, 14.9 and
-5.6 us. With a 1 ms rise, the master current runs about 0.4% high while the supply still rises, so the first
-ramp within 0.1% of the settled ramp time comes only when the rise ends. At ss_cold the supply reaches 1.08 V
-at the end of its rise, which is why that corner meets the row.
+At tt, the frame of 5 pF gives Tsens = 1.6084 us and Tref = 3.6226 us. The ratio is 0.4440 against
+(5 pF + 0.3 pF) / Cref = 5.3 / 12.024 = 0.4408. The difference is the ramp node's own capacitance and the comparator delay,
+which the model is to account for. The master current's voltage across R_SET, averaged over each ramp, agrees
+between the two paths to 0.0004% (convert.fb_path_pct), so the comparator's trips and the resets no longer
+reach the charging current.
 
-At tt, one frame of 5 pF (four sensor and four reference ramps) gives Tsens = 1.606 us and Tref = 3.609 us. The
-ratio is 0.445 against (5 pF + 0.3 pF) / Cref = 0.441. The 0.9% difference is the ramp node's own
-capacitance and the comparator delay, which the model is to account for. The converter draws 9.55 uA from VDD,
-of which the comparator takes 5.8 uA.
+The start-up figure is the worst of three cases: the supply rising from zero in 10 us, the supply already up
+with the loop held in its zero-current state (PB, PC and ICMP at VDD, every other node discharged), and a supply
+that reaches 1.0 V in 10 us and then rises at 1.2 V/ms through the whole operating range. The first good ramp
+ends 3.50, 4.65 and 3.29 us (tt, ss_cold, ff_hot) after t0 in the rise from zero, 5.12, 6.53 and 4.72 us in the
+held case and 0.72, 0.61 and 0.69 us in the slow rise, with no ramp timed out. The supply current at ss_cold and
+ff_hot, which no row asks for, is 8.92 and 11.06 uA (convert runs of `make mismatch-corners` without mismatch).
+
+### Runs outside CI
+
+These are make targets, each a `signoff sim` of the same configurations, and their results are recorded here,
+misses too.
+
+| target and command | figure | ss_cold | ff_hot | status |
+|---|---|---|---|---|
+| `make mismatch-corners` (`signoff sim signoff/knitratio.toml convert --corner C --samples 30`) | convert.ratio, sigma/mean of 30 samples | 0.000183 | 0.000350 | met, stretch met at both |
+| `make trim-codes` (`signoff sim signoff/knitratio.toml temperature --corner ss_cold,ff_hot --at code=0,8,15`) | temperature.drift_pct at code 0 / 8 / 15 | 0.072 / 0.083 / 0.091 | 0.092 / 0.106 / 0.118 | met |
+| `make crossings` (`signoff sim signoff/crossings/passives.toml convert temperature`) | convert.ratio_error_pct | 0.584 (ss with res and cap bcs) | 0.893 (ff with res and cap wcs) | met |
+| | temperature.drift_pct | 0.087 | 0.102 | met |
+| | convert.idd_ua | 10.82 | 9.17 | |
+
+The mismatch case at the corners' extremes is where the select gates' leak and its mismatch show (largest at ff
+and 70 C). The trim runs show that code 0, with every trim group off and floating, now drifts no more than the
+other codes (with thin trim switches it drifted 0.200% at ff_hot against 0.095% at code 8). The passives'
+crossings pair each MOS corner with the other extreme of res, cap and hbt (signoff/crossings/passives.toml adds
+those two corners to the converter's configuration).
 
 ### Block benches
 
-These benches are not rows of the specification. They were run with `signoff sim` at each corner (`make blocks`
-repeats them).
+These benches are not rows of the specification. `make blocks` runs them with `signoff sim` at each corner (the
+drawn cells extracted).
 
 | bench.figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator.td_2p_1v08_ns (delay at the 2 pF slope, 1.08 V) | 13.63 | 13.89 | 14.09 |
-| comparator.td_2p_1v32_ns | 13.13 | 13.05 | 13.74 |
-| comparator.td_12p_1v08_ns (delay at the 12 pF slope) | 5.45 | 3.97 | 8.09 |
-| comparator.td_12p_1v32_ns | 1.76 | -0.39 | 4.18 |
-| comparator.idd_ua | 5.77 | 5.73 | 5.80 |
-| ref_array.cref_code0_pf | 10.443 | 11.474 | 9.415 |
-| ref_array.cref_code8_pf | 12.037 | 13.226 | 10.849 |
-| ref_array.cref_code15_pf | 13.431 | 14.759 | 12.104 |
-| switches.rsw_sens_ohm (select gate at 0.3 V; rsw_ref_ohm is equal) | 473 | 658 | 437 |
-| switches.reset_residual_mv (12.3 pF after 500 ns of reset) | 0.27 | 0.35 | 0.27 |
-| switches.release_charge_fc | 0.013 | -0.092 | 0.112 |
-| loop_gain.ugf_khz | 718 | 941 | 599 |
-| loop_gain.dc_gain_db | 37.8 | 36.3 | 40.5 |
-| supply_ramp.high_pct (master current during a 1.2 V/ms rise, against settled) | +0.398 | +0.440 | +0.357 |
+| comparator.td_2p_1v08_ns (delay at the 2 pF slope, 1.08 V) | 14.73 | 16.44 | 13.20 |
+| comparator.td_2p_1v32_ns | 14.15 | 15.56 | 12.79 |
+| comparator.td_12p_1v08_ns (delay at the 12 pF slope) | 12.13 | 17.58 | 4.73 |
+| comparator.td_12p_1v32_ns | 8.29 | 12.94 | 0.79 |
+| comparator.idd_ua | 6.12 | 6.11 | 6.10 |
+| switches.rsw_sens_ohm (select gate at 0.3 V; rsw_ref_ohm is equal) | 323 | 658 | 235 |
+| switches.reset_residual_mv (12.3 pF after 500 ns of reset) | 0.27 | 0.35 | 0.26 |
+| switches.release_charge_fc | 0.062 | -0.010 | 0.152 |
+| ref_array.cref_code0_pf | 10.435 | 11.467 | 9.404 |
+| ref_array.cref_code8_pf | 12.031 | 13.221 | 10.841 |
+| ref_array.cref_code15_pf | 13.427 | 14.755 | 12.099 |
+| loop_gain.pm_deg | 74.59 | 75.25 | 74.40 |
+| loop_gain.ugf_khz | 581 | 553 | 579 |
+| loop_gain.dc_gain_db | 35.2 | 34.4 | 36.2 |
+| supply_ramp.high_pct (master current during a 1.2 V/ms rise, against settled) | +0.0007 | +0.0001 | +0.0006 |
+| supply_ramp.low_pct | -0.0024 | -0.0028 | -0.0038 |
+| supply_step.ramp_change_pct (largest change of a ramp, 0.12 V step in 1 us) | 0.088 | 0.090 | 0.066 |
 
-The comparator's delay changes by at most 0.84 ns from 1.08 to 1.32 V at the 2 pF slope. Its slope-independent
-part, taken as the intercept of delay against capacitance, moves by 0.47 ns at most. The trim range covers
-12 pF at both capacitor corners (code 0 is below it at cap wcs, code 15 above it at cap bcs, with 0.1 pF to
-spare).
+The comparator's delay at the 2 pF slope changes by at most 0.88 ns from 1.08 to 1.32 V. Its slope-independent
+part, the intercept of delay against capacitance, moves by 0.18, 0.02 and 0.40 ns at tt, ss_cold and ff_hot. The
+extraction leaves out the coupling between the comparator's interleaved load resistors (a 'tool:' row in
+signoff/pending). `python3 -m knitratio.coupling CORNER` puts it back on the schematic comparator and adds
+1.13 ns (tt) and 1.32 ns (ss_cold) to the 2 pF delay, within 0.015 ns the same at both supplies.
+
+The supply_step bench steps the supply by 0.12 V toward the middle of the range with 1 us edges, under a
+reference ramp and back under a sensor ramp, and compares every ramp with its capacitor's settled time. The
+design aims at 0.1%, and the first circuit read +19% and -9% there. About a third of what is left comes through
+the bias loop and the mirror (signoff/attempts/startup_5.md), the rest reaches the ramp node directly.
 
 ### Bad input
 
-A shorted sensor (leak=1) and an open SENS pin (series=1T) are cases of the convert bench at tt (`make cases`).
-With the sensor shorted, every sensor ramp times out and raises FAULT, the sequence goes on, and the
-reference ramps keep their 3.609 us. The extractor reports 6 faulted sensor ramps and 4 timed reference ramps
-in the 70 us run and prints no ratio, so every row on that run is left without a figure. With the pin open, the
-sensor ramps charge only the pad and the ramp node (0.119 us), none is faulted, and the ratio is 0.033.
+A shorted sensor (leak=1) and an open SENS pin (series=1T) are cases of the convert bench at tt (`make cases`),
+each run for 70 us. With the sensor shorted, every sensor ramp times out and raises FAULT, the sequence goes on,
+and the reference ramps keep their 3.6226 us. The extractor reports 5 faulted sensor ramps and 4 timed reference
+ramps and prints no ratio, so every row on that run is left without a figure. With the pin open, the sensor ramps
+charge only the pad and the ramp node (0.1153 us), none is faulted, and the ratio is 0.0318. Those 115 ns ramps
+end before the master current has settled from the previous trip, and FB averages 0.10% lower over them than
+over the reference ramps.
 
 ### Simulation time
 
-One convert run (50 us of simulated time, one frame and its start) took 38.4 s of CPU at tt and 37.3 s at
-ss_cold, on one thread of this machine (`time signoff sim ... convert --samples 0`). The whole of CI (.ci/run on a clean clone, on 8 cores) took
-1089 s, of which the sign-off's spec check took 1068 s. Its longest bench is startup at ss_cold, whose 1 ms
-supply rise alone takes about 15 CPU minutes.
+One convert run (60 us of simulated time, a frame and the sensor half of the next, with the drawn cells
+extracted) took 69.4 s of user CPU at tt and 68.8 s at ss_cold on one thread of this machine
+(`/usr/bin/time signoff sim signoff/knitratio.toml convert --corner C --samples 0 -j 1`, both at once on an
+otherwise idle machine).
+
+The whole of CI (.ci/run on a clean clone of commit 55c19ab, with an empty HOME and CI=true, on 8 cores) took
+1204 s, of which the four sign-off runs took 1173 s. The CPU time of the whole run was 100.9 min of user and
+1.9 min of system time (bash's `time` around .ci/run), so on a machine with 2 cores the same CI needs about
+52 min. Most of it is the mismatch rows' 30 convert runs and the linearity, supply, temperature and startup
+benches at three corners. The startup bench's slow-rise case (up to 320 us of simulated time at ff_hot)
+replaced a 1 ms rise from zero that alone took about 15 CPU minutes at ss_cold.
 
 ## Files
 
@@ -132,7 +212,8 @@ supply rise alone takes about 15 CPU minutes.
 | analog/ | one leaf block a file (bias_loop, mirror, comparator, switches, ref_array), knitratio.sp that wires them, and gmid/ with the generated gm/ID tables |
 | rtl/ | knitratio_sequencer.sv and knitratio_cosim.sv, its d_cosim wrapper with four ramps a capacitor |
 | benches/ | the ngspice decks, the sensor model and the converter's bench harness (converter.sp) |
-| knitratio/ | the ramp-time extractor (ramps.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the gm/ID table generator (gmid.py) |
-| signoff/ | knitratio.toml, the locked knitratio.limits.toml, the open items and the records of attempts |
-| tests/ | pytest; tests/synthetic.py writes the waveforms with known ramp times that the extractor is tested on |
-| doc/ | design_review.rst (the review table) and design_notes.rst (failures met, with cause and fix) |
+| layout/ | draw.py, the gdstk script of the drawn comparator, mirror and switches |
+| knitratio/ | the ramp-time extractor (ramps.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the check of the comparator's load coupling (coupling.py), the gm/ID table generator (gmid.py) |
+| signoff/ | knitratio.toml, the locked knitratio.limits.toml, one configuration a drawn cell, crossings/ for the runs outside CI, the open items and the records of design attempts |
+| tests/ | pytest; tests/synthetic.py writes the waveforms with known ramp times that the extractor is tested on, and faults/ holds the planted faults |
+| doc/ | design_review.rst (the review table), design_notes.rst (failures met, with cause and fix) and the layout plots |

@@ -91,3 +91,7 @@ In those schematic runs the loop still had the start-up pull on PB. With the dra
 ## Fault
 
 tests/faults/compensation_mirror_gate.patch moves the capacitor from stage1 to mirror_gate. In a copy with the patch applied, `signoff sim signoff/knitratio.toml loop_gain --corner C --out build/fault_lg_C -j 1` gives pm_deg = 40.73, 41.10 and 40.07 at tt, ss_cold and ff_hot, crossing over at 1.88, 2.04 and 1.64 MHz, so the bias_phase_margin row fails at every corner.
+
+## After this record
+
+The held case of benches/startup.sp no longer sets PCO with .ic. Its hold capacitor to VDD now carries PCO up with the supply, as in a real dead state, so the first ramp of that case no longer starts with PCO near 1.9 V. The startup figures of the converter as committed are those of the CI run named in the README.
