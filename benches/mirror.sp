@@ -17,7 +17,8 @@ xpco_diode pco pco vdd vdd sg13_lv_pmos w=0.3u l=8u
 * device, master into R_SET and the output into a held ramp node
 xdut vdd pb pc pco fb ramp mirror
 vmaster fb fb_load 0
-rset fb_load 0 300k
+* R_SET as the bias loop draws it, 300 kohm of rppd
+xrset fb_load 0 0 rppd w=0.5u l=58.4u b=9
 voutput ramp ramp_load 0
 rsource ramp_load ramp_source 1k
 vramp ramp_source 0 0.3

@@ -53,8 +53,9 @@ Comparator and charging cascode on the loop's lines
    bias loop into a diode of its own (port IBIAS), and the charging cascode takes PCO, a copy of PC held to
    VDD by 1 pF. With that change alone, FB moved by at most 0.2 mV at a trip and the first ramp after
    power-on, which follows no trip, came within 0.01 ns of the later ones (it was 0.47 ns longer). With the
-   new output stage as well, FB moves by -0.14 to +0.10 mV within 300 ns of a trip or a reset, the trip's
-   kick stays on ICMP, and the two paths' mean FB agree to 0.0004% (fb_path_pct of the convert bench).
+   new output stage as well, FB moves by -0.14 to +0.10 mV within 300 ns of a trip or a reset (a convert
+   run at tt with the bias nodes saved, not kept), the trip's kick stays on ICMP, and the two paths' mean
+   FB agree to 0.0004% (fb_path_pct of the convert bench).
 
 Comparator sink drew more than planned
    The first comparator sink was twice the cascode diode's width and carried 0.64 uA, not 0.5 uA, because

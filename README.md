@@ -85,7 +85,7 @@ substrate on a floating node (about 1 fF from FB and PB together).
 |---|---|---|---|---|
 | comparator: delay at the 2 pF slope, 1.08 V (comparator.td_2p_1v08_ns) | 20 ns | 14.71 | 16.43 | 13.19 |
 | comparator: the same at 1.32 V (comparator.td_2p_1v32_ns) | 20 ns | 14.15 | 15.55 | 12.78 |
-| mirror: output against master, RAMP at 0.3 V (mirror.ratio_error_pct) | -1 to 1 % | 0.0004 | 0.0003 | 0.0005 |
+| mirror: output against master, RAMP at 0.3 V, master into 300 kohm of rppd (mirror.ratio_error_pct) | -1 to 1 % | 0.0004 | 0.0019 | -0.0003 |
 | switches: select gate at 0.3 V, sensor and reference (switches.rsw_sens_ohm, rsw_ref_ohm) | 1000 ohm | 323 | 658 | 235 |
 
 Each configuration ends in SIGNOFF PASS in that run, with zero DRC errors in the kit's KLayout deck (antenna and
