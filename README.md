@@ -198,10 +198,10 @@ extracted) took 69.4 s of user CPU at tt and 68.8 s at ss_cold on one thread of 
 (`/usr/bin/time signoff sim signoff/knitratio.toml convert --corner C --samples 0 -j 1`, both at once on an
 otherwise idle machine).
 
-The whole of CI (.ci/run on a clean clone of commit 55c19ab, with an empty HOME and CI=true, on 8 cores) took
-1204 s, of which the four sign-off runs took 1173 s. The CPU time of the whole run was 100.9 min of user and
-1.9 min of system time (bash's `time` around .ci/run), so on a machine with 2 cores the same CI needs about
-52 min. Most of it is the mismatch rows' 30 convert runs and the linearity, supply, temperature and startup
+The whole of CI (.ci/run on a clean clone of commit 2631581, with an empty HOME and CI=true, on 8 cores) took
+1212 s, of which the four sign-off runs took 1186 s with 98.9 min of user and 1.8 min of system CPU time in
+their processes. The whole run used 99.3 min of user and 1.9 min of system time (bash's `time` around .ci/run),
+so on a machine with 2 cores the same CI needs about 51 min. Most of it is the mismatch rows' 30 convert runs and the linearity, supply, temperature and startup
 benches at three corners. The startup bench's slow-rise case (up to 320 us of simulated time at ff_hot)
 replaced a 1 ms rise from zero that alone took about 15 CPU minutes at ss_cold.
 
