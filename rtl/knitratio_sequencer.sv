@@ -48,14 +48,11 @@ module knitratio_sequencer #(
     end
 
     // comparator synchroniser
-    always_ff @(posedge clk or negedge reset_sync) begin
-        if (!reset_sync) begin
-            cmp_meta <= 1'b0;
-            cmp_sync <= 1'b0;
-        end else begin
-            cmp_meta <= cmp;
-            cmp_sync <= cmp_meta;
-        end
+    // It has no reset and samples through the system's reset, so WAIT reads the comparator as it is
+    // from its first cycle. A cleared synchroniser read low and let the first ramp start on a high CMP.
+    always_ff @(posedge clk) begin
+        cmp_meta <= cmp;
+        cmp_sync <= cmp_meta;
     end
 
     // sequence
@@ -95,8 +92,9 @@ module knitratio_sequencer #(
                 RAMP: begin
                     cycles <= cycles + 1'b1;
                     if (cmp_sync || cycles == COUNT_BITS'(TIMEOUT_CYCLES - 1)) begin
-                        // A ramp that trips at once was high before release, so it is reported, not timed.
-                        fault <= !cmp_sync || high_at_release;
+                        // The first two readings in RAMP were sampled at or before the release edge, so a
+                        // trip seen there was high at release. It is reported, not timed.
+                        fault <= !cmp_sync || high_at_release || cycles < COUNT_BITS'(2);
                         state <= RESET;
                         cycles <= '0;
                         rst <= 1'b1;

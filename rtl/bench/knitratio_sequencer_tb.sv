@@ -1,0 +1,363 @@
+// Self-checking testbench of the ramp sequencer against a cycle model, with comparator timing from a fixed seed.
+
+`timescale 1ns / 1ps
+
+module knitratio_sequencer_tb #(
+    parameter int RAMPS = 64,
+    parameter int SEED = 1729
+);
+
+    localparam int RESET_CYCLES = 4;
+    localparam int TIMEOUT_CYCLES = 64;
+    localparam int SYNC_STAGES = 2;
+    localparam real PERIOD = 125.0;
+    localparam real FIRST_EDGE = PERIOD / 2;
+    localparam real TIMEOUT_NS = TIMEOUT_CYCLES * PERIOD;
+    localparam real CHECK_DELAY = 2.0;
+    // Inputs never change within this distance of a rising edge, so the model knows which edge samples them.
+    localparam real GUARD = 1.5;
+    localparam int RANDOM_CLOCKS = 14000;
+    localparam int CLOCK_LIMIT = 20000;
+    localparam int SHOWN = 12;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic cmp;
+    logic rst, ramp_en, sel, fault;
+
+    knitratio_sequencer #(
+        .RAMPS(RAMPS),
+        .RESET_CYCLES(RESET_CYCLES),
+        .TIMEOUT_CYCLES(TIMEOUT_CYCLES)
+    ) dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .cmp(cmp),
+        .rst(rst),
+        .ramp_en(ramp_en),
+        .sel(sel),
+        .fault(fault)
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // random numbers
+    integer seed = SEED;
+
+    function automatic real uniform(real low, real high);
+        return low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
+    endfunction
+
+    // a delay from now that ends at least GUARD away from every rising edge
+    function automatic real clear_of_edges(real delay);
+        real at, phase;
+        at = $realtime + delay;
+        phase = at - FIRST_EDGE - PERIOD * $floor((at - FIRST_EDGE) / PERIOD);
+        if (phase < GUARD)
+            at += GUARD - phase;
+        else if (phase > PERIOD - GUARD)
+            at += PERIOD - phase + GUARD;
+        return at - $realtime;
+    endfunction
+
+    // ramp node
+    // The comparator trips a drawn time after each release of the DUT's rst and drops a few ns after rst
+    // rises again, as the real node does. A trip drawn past the end of its ramp is dropped.
+    typedef enum {DRAWN, SHORTED, SLOW} node_t;
+    node_t node_mode = DRAWN;
+    logic tripped = 1'b0;
+    logic stuck = 1'b0;
+    int releases = 0;
+    int trip = 0;
+
+    assign cmp = tripped | stuck;
+
+    function automatic real rise_delay();
+        real pick;
+        if (node_mode == SHORTED)
+            return -1.0;
+        if (node_mode == SLOW)
+            return 0.75 * TIMEOUT_NS;
+        pick = uniform(0.0, 1.0);
+
+        // no trip
+        if (pick < 0.05)
+            return -1.0;
+
+        // trips within the first samples
+        if (pick < 0.15)
+            return uniform(10.0, 600.0);
+
+        // the product's range and some margin
+        if (pick < 0.80)
+            return uniform(600.0, 4500.0);
+
+        // slow, up to past the timeout
+        if (pick < 0.92)
+            return uniform(4500.0, TIMEOUT_NS + 500.0);
+
+        // the last clocks before the timeout
+        return uniform(TIMEOUT_NS - 600.0, TIMEOUT_NS);
+    endfunction
+
+    always @(negedge rst) begin
+        real delay;
+        releases++;
+        delay = rise_delay();
+        if (delay > 0.0)
+            trip <= #(clear_of_edges(delay)) releases;
+    end
+
+    always @(trip)
+        if (trip == releases && rst === 1'b0)
+            tripped = 1'b1;
+
+    always @(posedge rst)
+        tripped <= #(clear_of_edges(uniform(3.0, 40.0))) 1'b0;
+
+    // cycle model
+    typedef enum {WAIT, RESET, RAMP} state_t;
+    state_t state;
+    int synced, count, ramps_done;
+    logic sample_last, sample_before_last;
+    logic expected_rst, expected_ramp_en, expected_sel, expected_fault;
+
+    int ramps_seen, toggles, timeouts, high_at_release, wait_timeouts, resets;
+
+    task automatic model_reset();
+        state = WAIT;
+        synced = 0;
+        count = 0;
+        ramps_done = 0;
+        expected_rst = 1'b1;
+        expected_ramp_en = 1'b0;
+        expected_sel = 1'b0;
+        expected_fault = 1'b0;
+        resets++;
+    endtask
+
+    task automatic model_clock();
+        logic reading;
+
+        // two-stage comparator synchroniser
+        // It keeps sampling through reset, so the first readings out of reset are of the comparator itself.
+        reading = sample_before_last;
+        sample_before_last = sample_last;
+        sample_last = cmp;
+
+        // two-stage release synchroniser
+        if (rst_n === 1'b1 && synced < SYNC_STAGES)
+            synced++;
+        else if (rst_n === 1'b1)
+            model_step(reading);
+    endtask
+
+    task automatic model_step(logic reading);
+        count++;
+        case (state)
+            WAIT:
+                if (!reading || count == TIMEOUT_CYCLES) begin
+                    expected_fault = reading;
+                    wait_timeouts += reading;
+                    state = RESET;
+                    count = 0;
+                end
+
+            RESET:
+                if (count == RESET_CYCLES) begin
+                    expected_rst = 1'b0;
+                    expected_ramp_en = 1'b1;
+                    expected_fault = 1'b0;
+                    state = RAMP;
+                    count = 0;
+                end
+
+            RAMP:
+                if (reading || count == TIMEOUT_CYCLES) begin
+                    // A reading this early was sampled at or before the release edge, so the comparator
+                    // was already high at release.
+                    expected_fault = !reading || count <= SYNC_STAGES;
+                    timeouts += !reading;
+                    high_at_release += reading && count <= SYNC_STAGES;
+                    expected_rst = 1'b1;
+                    expected_ramp_en = 1'b0;
+                    state = RESET;
+                    count = 0;
+                    ramps_seen++;
+                    ramps_done++;
+                    if (ramps_done == RAMPS) begin
+                        ramps_done = 0;
+                        expected_sel = !expected_sel;
+                        toggles++;
+                    end
+                end
+        endcase
+    endtask
+
+    // comparison
+    localparam int CASES = 16;
+    string case_names [CASES];
+    int case_failures [CASES];
+    int cases = 0;
+    int failures = 0;
+    int clocks = 0;
+
+    task automatic check(string name, logic actual, logic expected);
+        if (actual !== expected) begin
+            failures++;
+            case_failures[cases-1]++;
+            if (failures <= SHOWN)
+                $display("mismatch at %.1f ns, clock %0d, case %s: %s is %b, model %b",
+                         $realtime, clocks, case_names[cases-1], name, actual, expected);
+        end
+    endtask
+
+    task automatic compare();
+        check("rst", rst, expected_rst);
+        check("ramp_en", ramp_en, expected_ramp_en);
+        check("sel", sel, expected_sel);
+        check("fault", fault, expected_fault);
+    endtask
+
+    always @(posedge clk) begin
+        model_clock();
+        #(CHECK_DELAY);
+        clocks++;
+        compare();
+    end
+
+    always @(negedge rst_n) begin
+        model_reset();
+        #(CHECK_DELAY);
+        compare();
+    end
+
+    // schedule helpers
+    task automatic begin_case(string name);
+        case_names[cases] = name;
+        case_failures[cases] = 0;
+        cases++;
+    endtask
+
+    task automatic wait_clocks(int number);
+        repeat (number) @(posedge clk);
+    endtask
+
+    // a drawn phase well clear of the rising edge and its check
+    task automatic off_edge();
+        @(posedge clk);
+        #(uniform(5.0, 80.0));
+    endtask
+
+    task automatic pulse_reset(int low_clocks);
+        off_edge();
+        rst_n = 1'b0;
+        wait_clocks(low_clocks);
+        off_edge();
+        rst_n = 1'b1;
+    endtask
+
+    // comparator high from a clock into the model's reset to the end of the next ramp
+    task automatic raise_during_reset(int after);
+        @(posedge expected_rst);
+        wait_clocks(after);
+        #(uniform(5.0, 80.0));
+        stuck = 1'b1;
+        @(posedge expected_rst);
+        #(uniform(45.0, 80.0));
+        stuck = 1'b0;
+    endtask
+
+    // cases
+    initial begin
+        rst_n = 1'bx;
+        sample_last = 1'b0;
+        sample_before_last = 1'b0;
+        #10;
+        rst_n = 1'b0;
+
+        begin_case("power_up");
+        wait_clocks(3);
+        off_edge();
+        rst_n = 1'b1;
+        wait_clocks(20);
+
+        begin_case("drawn_ramps");
+        wait_clocks(RANDOM_CLOCKS);
+
+        begin_case("shorted_sensor");
+        node_mode = SHORTED;
+        wait_clocks(3 * (TIMEOUT_CYCLES + RESET_CYCLES + 1));
+        node_mode = DRAWN;
+        wait_clocks(200);
+
+        begin_case("reset_mid_ramp");
+        node_mode = SLOW;
+        @(posedge expected_ramp_en);
+        wait_clocks(20);
+        node_mode = DRAWN;
+        pulse_reset(5);
+        wait_clocks(300);
+
+        begin_case("high_through_reset");
+        raise_during_reset(0);
+        wait_clocks(200);
+
+        // The comparator rises while the node is still held, after the last sample that the RTL's check at
+        // release can see. The RTL ends these ramps on its first readings after release but raises no fault
+        // (listed miss).
+        begin_case("high_two_clocks_before_release");
+        raise_during_reset(RESET_CYCLES - 2);
+        wait_clocks(100);
+
+        begin_case("high_one_clock_before_release");
+        raise_during_reset(RESET_CYCLES - 1);
+        wait_clocks(100);
+
+        // The comparator is high out of reset and drops ten clocks later. The RTL's comparator synchroniser
+        // reads low while it is held in reset, so the RTL leaves WAIT at once (listed miss).
+        begin_case("high_out_of_reset");
+        off_edge();
+        stuck = 1'b1;
+        pulse_reset(4);
+        wait_clocks(10);
+        #(uniform(5.0, 80.0));
+        stuck = 1'b0;
+        wait_clocks(60);
+
+        // A clean reset brings the RTL and the model back in step after a miss.
+        pulse_reset(3);
+        wait_clocks(100);
+
+        // As above, but the comparator stays high past the timeout of WAIT (listed miss).
+        begin_case("wait_timeout");
+        off_edge();
+        stuck = 1'b1;
+        pulse_reset(4);
+        wait_clocks(TIMEOUT_CYCLES + SYNC_STAGES + RESET_CYCLES);
+        #(uniform(5.0, 80.0));
+        stuck = 1'b0;
+        wait_clocks(60);
+        pulse_reset(3);
+        wait_clocks(100);
+
+        begin_case("drawn_ramps_after_reset");
+        wait_clocks(600);
+
+        // results
+        for (int index = 0; index < cases; index++)
+            $display("case %s: %0d mismatches", case_names[index], case_failures[index]);
+        $display("coverage: %0d ramps, %0d sel toggles, %0d timeouts, %0d high at release, %0d wait timeouts, %0d resets",
+                 ramps_seen, toggles, timeouts, high_at_release, wait_timeouts, resets);
+        if (toggles < 4 || timeouts < 3 || high_at_release < 3 || wait_timeouts < 1 || resets < 5)
+            $fatal(1, "the cases fell short of their coverage");
+        $display("failures = %0d (%0d clocks checked)", failures, clocks);
+        $finish;
+    end
+
+    initial begin
+        wait_clocks(CLOCK_LIMIT);
+        $fatal(1, "the cases ran past %0d clocks", CLOCK_LIMIT);
+    end
+
+endmodule
