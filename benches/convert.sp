@@ -27,12 +27,12 @@ vreference reference_top 0 pwl(0 0 0.5u 0 3.5u 0.3 3.6u 0.3)
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(xcore.fb) i(vdd) i(vreference)
+save v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(xcore.fb) v(xcore.ramp) i(vdd) i(vreference)
 run
 meas tran reference_current avg i(vreference) from=1u to=3u
 let cref = -reference_current / 0.1e6
 print cref
 echo $&cref > cref.txt
-wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(xcore.fb) i(vdd)
+wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(xcore.fb) v(xcore.ramp) i(vdd)
 .endc
 .end

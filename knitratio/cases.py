@@ -102,6 +102,20 @@ def supply_crossing(settings, vdd, level=1.08):
     return rise + (level - knee) / float(settings["slope"])
 
 
+def simulate(template, case, settings, out):
+    """One case of a deck in a folder and an ngspice process of its own. Returns the folder."""
+    folder = out / case
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "case.sp").write_text(deck(template, case, settings, folder))
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log = done.stdout + done.stderr
+    (folder / "case.log").write_text(log)
+    if done.returncode != 0 or FAILURE.search(log):
+        found = FAILURE.search(log)
+        raise RuntimeError(f"case {case}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / 'case.log'}")
+    return folder
+
+
 def run(bench, out):
     template, cases = CASES[bench]
     template = ROOT / template
@@ -111,15 +125,7 @@ def run(bench, out):
         if settings.get("tstop") is None:
             end_of_rise = seconds(settings["rise"]) + (vdd - float(settings["knee"])) / float(settings["slope"])
             settings["tstop"] = f"{(end_of_rise + AFTER_RISE) * 1e6:.1f}u"
-        folder = out / case
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "case.sp").write_text(deck(template, case, settings, folder))
-        done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
-        log = done.stdout + done.stderr
-        (folder / "case.log").write_text(log)
-        if done.returncode != 0 or FAILURE.search(log):
-            found = FAILURE.search(log)
-            raise RuntimeError(f"case {case}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {folder / 'case.log'}")
+        folder = simulate(template, case, settings, out)
         (out / f"ramps_{case}.txt").write_bytes((folder / "ramps.txt").read_bytes())
         if bench == "startup":
             (out / f"t0_{case}.txt").write_text(f"t0 = {supply_crossing(settings, vdd):.9e}\n")
