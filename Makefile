@@ -8,7 +8,7 @@ COSIM := $(BUILD)/rtl/knitratio_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml signoff/knitratio.toml,$(wildcard signoff/*.toml)) signoff/knitratio.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl layout layout-png gmid convert blocks cases mismatch-corners trim-codes crossings test pytest signoff clean
+.PHONY: all setup rtl layout layout-png gmid convert blocks cases mismatch-corners trim-codes crossings model model-records sequencer flow datasheet-plots test pytest signoff clean
 
 all: rtl layout
 
@@ -62,6 +62,30 @@ trim-codes: setup rtl layout
 # MOS corners against the other extreme of the passives
 crossings: setup rtl layout
 	-signoff sim signoff/crossings/passives.toml convert temperature --corner ss_cold_passives_bcs,ff_hot_passives_wcs --samples 0 --out $(BUILD)/crossings -j $(JOBS)
+
+# the model's bench at one corner: block runs, the model, and transistor frames at 2 and 12 pF
+model: setup rtl layout
+	signoff sim signoff/knitratio.toml model --corner $(CORNER) --samples 0 --out $(BUILD)/model -j 1
+
+# The model's records outside CI, with no transistor frames (frames=0): nonlinearity over 64 sensors and the
+# 16 trim codes at each corner, and the ratio against supply and temperature. Their rows are not measured
+# without the frames, so make goes on past the exit status.
+model-records: setup rtl layout
+	-signoff sim signoff/knitratio.toml model --corner tt,ss_cold,ff_hot --samples 0 --at frames=0 --at vdd=1.08,1.2,1.32 --out $(BUILD)/model_supply -j $(JOBS)
+	-signoff sim signoff/knitratio.toml model --corner tt,ss_cold,ff_hot --samples 0 --at frames=0 --at temp=0,27,70 --out $(BUILD)/model_temperature -j $(JOBS)
+
+# self-checking bench and reset test of the sequencer in Icarus
+sequencer:
+	$(PYTHON) -m knitratio.sequencer $(BUILD)/sequencer
+
+# the sequencer through the stock OpenROAD flow, routed, with its route and slack figures
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
+# doc/*.png of the datasheet, from the runs of convert, model, model-records and layout-png
+datasheet-plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PYTHON) doc/plots.py $(BUILD) doc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

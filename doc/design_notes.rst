@@ -126,6 +126,19 @@ Trim switches leaking off the reference
 Sequencer and benches
 ---------------------
 
+WAIT read a cleared synchroniser
+   The comparator's synchroniser was cleared with the rest of the sequencer, so it read low on the first
+   cycle out of reset, and WAIT released the first ramp whatever CMP was. The sequencer bench caught it with
+   CMP held high through and after reset (the first ramp started with CMP high) and with CMP high for 70
+   cycles (WAIT never timed out). The synchroniser now has no reset and samples through the system's reset,
+   so WAIT sees the comparator as it is.
+
+High at release judged two cycles early
+   The high-at-release flag took the synchroniser's output at the release edge, which is CMP as it was two
+   cycles before. A comparator that rose in the last two cycles of reset ended its ramp one or two cycles
+   after release with no FAULT, which a reader would take for a very short ramp. The first two readings in
+   RAMP were sampled at or before the release edge, so a trip seen there now raises FAULT too.
+
 Icarus runs once in a process
    Icarus's engine is single-shot in a process. The convert deck first measured Cref with an AC analysis,
    and the following transient found a sequencer with no ports ("mismatched XSPICE/co-simulator input
@@ -160,3 +173,36 @@ Trim code from the command line
    signoff hands a parameter given with --at to a command bench as SIGNOFF_CODE=0.0, and to the decks'
    header as .param code=0.0, which the convert harness's own .param code=8 follows. knitratio/cases.py puts
    the code at the end of each case's deck, so the trim runs of the temperature bench take it.
+
+Model
+-----
+
+Reset level left out of the node's charge
+   In reset the mirror's current flows through the reset gate and leaves 0.33 mV on RAMP and on the selected
+   capacitor at tt, which is 4 fC on 12 pF. Taking the known capacitor's charge from 0 V made the node's
+   charge 3.4 fC larger with 2 pF than with 12 pF, which the fit read as a leak of -1.1 nA. The ramp-node
+   bench now reads the capacitor 10 ns before release, and the model starts every path from that level.
+
+Current after release
+   Just after release the mirror delivers less than its DC current: over a 2 pF ramp it averaged 0.99869 uA
+   and over a 12 pF ramp 0.99960 uA, against 0.99978 uA in the DC sweep at tt, about 0.66 fC in all. The
+   node's parameters are therefore fitted to the time that the mirror takes to reach each level, not to the
+   charge through the probe, so the shortfall is counted with the node's own charge.
+
+Convergence notes read as failures
+   The mirror's DC sweep at ss_cold passed through failed gmin stepping before it converged, and the
+   extracted comparator's floating rppd bodies gave singular-matrix warnings at ff_hot. The block runner
+   took both for failures. It now fails on an aborted run, a failed measure, a missing value or a current
+   far from 1 uA, and not on ngspice's convergence notes.
+
+Operating point lost at ss and 1.2 V
+   The ramp-node run of the records at ss, 0 C and 1.2 V ended its operating point with every node at NaN,
+   and the same run at 1.08 and 1.32 V converged. The extracted comparator leaves each rppd body on a node
+   with no DC path (the tool row in signoff/pending). The model's decks now put 1 Tohm from every node to
+   ground, which gives those nodes a level, draws about a picoampere, and moved the delay at tt by 0.01 ns.
+
+Trip point outside the noise sweep
+   The comparator's noise is taken where CMP sits at half the supply, found by a DC sweep of INP. The sweep
+   covered 0.295 to 0.305 V, and with the planted comparator-bias fault the trip moved to 0.285 V at ff_hot,
+   so the bench stopped there instead of printing the fault's figures. The sweep now covers 0.25 to 0.35 V
+   in 10 uV steps.

@@ -6,7 +6,7 @@ start-up at the worst corner with real loads, the logic's sequences and the CPU 
 fault that a case showed is listed below with that case, and the plan was fixed with no requirement eased. Rows 1
 to 10 come from the plan. Rows R1 to R10 come from the first circuit: its netlists, benches and extractor, the
 waveforms of a convert run at tt with the bias nodes saved, and operating points at the corners' extremes. The
-last column names the test or run that covers each finding, and says where that is not built yet.
+last column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ last column names the test or run that covers each finding, and says where that 
      - risks bias_phase_margin
      - Cc has an rppd nulling resistor in series (180 kohm, above 1/gm2 at 70 C), and the PB pole is placed
        with every gate on PB counted.
-     - loop_gain bench at every corner (bias_phase_margin). The planted fault in the compensation is not
-       built yet and is listed in signoff/pending.
+     - loop_gain bench at every corner (bias_phase_margin), and the planted fault
+       tests/faults/compensation_mirror_gate.patch.
    * - 2
      - Opening the loop at the OTA output with one voltage source lets the ideal source drive PB, which hides
        the second pole. Loops with 46 to 61 degrees read 77 to 79.
@@ -58,7 +58,9 @@ last column names the test or run that covers each finding, and says where that 
      - blocks model_agreement
      - Each path is modelled with its own elements, with Cp and the release charge from one bench of the
        assembled ramp node and td from a current-driven capacitor.
-     - Not built yet: the model and its bench come with the model work and are listed in signoff/pending.
+     - model bench at every corner (model_agreement, within 0.05% at every corner); tests/test_model.py
+       checks the equations on an ideal converter, a pure delay, the sensor's ladder, the release charge
+       and the leak.
    * - 6
      - An adc_bridge gives an unknown between in_low and in_high, and Icarus takes 0 to x and x to 1 as two
        rising edges. The logic is clocked twice, reset becomes 250 ns and the ss_cold reference ramps time

@@ -28,7 +28,7 @@ xwire_cmp cmp 0 cparasitic c=3f
 .option rshunt=1e12
 
 .control
-dc vinput 0.295 0.305 0.00002
+dc vinput 0.25 0.35 0.00001
 meas dc trip when v(cmp)={vdd / 2} cross=1
 print trip
 alter vinput dc = $&trip

@@ -46,11 +46,16 @@ by the project:
 | Icarus Verilog 13 | the sequencer, through d_cosim |
 | KLayout, Magic and netgen | DRC, extraction and LVS of the drawn cells, run by `signoff` |
 | IHP SG13G2 in `$PDK_ROOT` | device models (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP) and the standard cell sg13g2_buf_1 |
-| Python 3.11 with numpy, scipy, pytest and gdstk | the ramp-time extractor, the loop-gain reader, the layout script, the gm/ID tables and the tests |
+| the stock OpenROAD flow at `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | the sequencer from RTL to a routed block (flow/run.sh) |
+| Python 3.11 with numpy, scipy, pytest and gdstk | the ramp-time extractor, the model, the loop-gain reader, the layout script, the gm/ID tables and the tests |
+
+The datasheet plots need matplotlib, which `make datasheet-plots` installs.
 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed
-is on the list of open items, signoff/pending, which CI prints after the verdict. That list also names every part
-of the specification that is not built yet.
+is on the list of open items, signoff/pending, which CI prints after the verdict.
+
+The datasheet, doc/datasheet.rst, gives the converter's pins, operating conditions, transfer function and every
+figure with its source, schematic, extracted layout or model.
 
 ## Blocks
 
@@ -94,6 +99,39 @@ density rules are not run) and an LVS match. The cells measure 1856 um² (compar
 architecture, section Budgets), not rows of the specification, and the mirror's 1% is our own bound on a figure
 that cancels in the ratio.
 
+## Model
+
+knitratio/model.py computes each ramp path by path: the charge that the ramp node, the release and the path
+take to bring RAMP to the threshold, with the path's capacitors lagging RAMP through the select gate and the
+sensor's 1 kohm, divided by the charging current less the off gates' and the sensor's leak, plus the comparator's
+delay at the ramp's slope. Its noise estimate weights the .noise spectra of the comparator and the charging
+current, and each release's kT/C, by the frame's own pattern of trips and ramps. The model bench
+(knitratio/model_bench.py, bench model) makes every parameter at the corner from block runs (benches/model/),
+writes them to parameters.json in its run folder, runs the converter on transistors at 2 and 12 pF and prints
+the comparison. `python3 -m knitratio.model RUN/parameters.json` prints the ratio and the sensitivities from
+such a file.
+
+`make model CORNER=tt` runs the bench at one corner. `make model-records` runs it without the transistor frames
+(frames=0) at the three corners and their supply and temperature extremes, for the records that are too long
+for CI: the nonlinearity over 64 sensors, the reference at the 16 trim codes, and the ratio against supply and
+temperature. `make datasheet-plots` draws the datasheet's plots from those runs and from `make convert`.
+
+## Sequencer and flow
+
+The sequencer's testbench (rtl/bench/knitratio_sequencer_tb.sv) holds a cycle model that predicts every output
+at every clock. It runs for 64 and for 4 ramps a capacitor, with comparator timing drawn from a fixed seed, a
+comparator that never rises, one already high at release, one high out of reset, and RST_N asserted in the
+middle of a ramp. The reset test (rtl/bench/knitratio_sequencer_reset_tb.sv) counts outputs that stay unknown
+after reset. `python3 -m knitratio.sequencer` (bench sequencer, `make sequencer`) runs both and prints
+failures and unknown_outputs.
+
+flow/run.sh takes the product sequencer (64 ramps) through the stock OpenROAD flow for ihp-sg13g2 at 8 MHz,
+with the slow and fast corners and a 5% derate (flow/config.mk, flow/constraint.sdc), and reads the route
+violations and the worst slacks from the flow's own reports (bench flow, `make flow`, about a minute on two
+threads). The sequencer has 124 cells on a 112 x 112 um die. It also prints the power at 1.2 V and 25 C from
+the kit's typical library, 21.2 uW (17.7 uA), which is far over the 2 uA that the supply budget gives the
+logic (signoff/pending).
+
 ## Results
 
 The rows' figures are those of `signoff run` in the run of .ci/run on a clean clone named under Simulation time.
@@ -111,11 +149,20 @@ their schematics with estimated wire loads, and the sequencer runs in Icarus thr
 | supply current (convert.idd_ua) | 12 uA at tt | 9.87 | | | met |
 | first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 5.12 | 6.53 | 4.72 | met |
 | bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 74.6 | 75.3 | 74.4 | met |
-| model against transistors, resolution, sequencer bench and flow | | | | | not built yet, listed in signoff/pending |
+| model against transistors at 2 and 12 pF (model.ratio_error_pct) | 0.2 % | 0.0084 | 0.0023 | 0.048 | met |
+| resolution over a 64-ramp frame (model.resolution_pct), an estimate from .noise | stretch 0.05 % rms | 0.0437 | 0.0442 | 0.0442 | stretch met |
+| sequencer against its cycle model (sequencer.failures) | 0 | 0 | | | met, RTL in Icarus |
+| sequencer outputs unknown after reset (sequencer.unknown_outputs) | 0 | 0 | | | met |
+| sequencer routed at 8 MHz (flow.route_violations, setup_slack_ns, hold_slack_ns) | 0, 0 ns, 0 ns | 0, 9.64, 0.120 | | | met, slow and fast corners with a 5% derate |
+
+Two rows of our own hold the model's records: the comparator delay at the 2 pF slope as the model takes it
+(model.delay_ns, at most the error budget's 20 ns: 14.4, 16.9 and 12.5 ns) and the model's nonlinearity over 64
+sensors from 2 to 12 pF (model.inl_pct_fs, at most the specification's 0.3% FS: 0.018, 0.009 and 0.038). The
+datasheet has the model's sensitivities and plots.
 
 At tt, the frame of 5 pF gives Tsens = 1.6084 us and Tref = 3.6226 us. The ratio is 0.4440 against
-(5 pF + 0.3 pF) / Cref = 5.3 / 12.024 = 0.4408. The difference is the ramp node's own capacitance and the comparator delay,
-which the model is to account for. The master current's voltage across R_SET, averaged over each ramp, agrees
+(5 pF + 0.3 pF) / Cref = 5.3 / 12.024 = 0.4408. The difference is the ramp node's own capacitance (41 fF with the
+comparator's input), the release charge and the comparator delay, which the model accounts for (0.44404). The master current's voltage across R_SET, averaged over each ramp, agrees
 between the two paths to 0.0004% (convert.fb_path_pct), so the comparator's trips and the resets no longer
 reach the charging current.
 
@@ -138,6 +185,19 @@ misses too.
 | `make crossings` (`signoff sim signoff/crossings/passives.toml convert temperature`) | convert.ratio_error_pct | 0.584 (ss with res and cap bcs) | 0.893 (ff with res and cap wcs) | met |
 | | temperature.drift_pct | 0.087 | 0.102 | met |
 | | convert.idd_ua | 10.82 | 9.17 | |
+
+The model's records come from `make model-records` (the model bench with frames=0 at each corner's supply and
+temperature extremes), and `make datasheet-plots` prints them with the runs that they came from.
+
+| record (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nonlinearity over 64 sensors from 2 to 12 pF (% FS) | 0.018 | 0.010 | 0.038 |
+| ratio shift from 1.08 to 1.32 V, worst of 2 and 12 pF (%) | 0.021 | 0.003 | 0.036 |
+| ratio drift from 0 to 70 C, worst of 2 and 12 pF (%) | 0.098 | 0.088 | 0.131 |
+| reference at codes 0 / 8 / 15 (pF) | 10.43 / 12.02 / 13.42 | 11.46 / 13.21 / 14.75 | 9.40 / 10.83 / 12.09 |
+| resolution over 64 ramps, estimate from .noise (% rms) | 0.044 | 0.044 | 0.044 |
+
+The model's shift and drift stay within 0.03% of the transistor runs' figures in the table of results.
 
 The mismatch case at the corners' extremes is where the select gates' leak and its mismatch show (largest at ff
 and 70 C). The trim runs show that code 0, with every trim group off and floating, now drifts no more than the
@@ -210,10 +270,11 @@ replaced a 1 ms rise from zero that alone took about 15 CPU minutes at ss_cold.
 | folder | contents |
 |---|---|
 | analog/ | one leaf block a file (bias_loop, mirror, comparator, switches, ref_array), knitratio.sp that wires them, and gmid/ with the generated gm/ID tables |
-| rtl/ | knitratio_sequencer.sv and knitratio_cosim.sv, its d_cosim wrapper with four ramps a capacitor |
-| benches/ | the ngspice decks, the sensor model and the converter's bench harness (converter.sp) |
+| rtl/ | knitratio_sequencer.sv, knitratio_cosim.sv (its d_cosim wrapper with four ramps a capacitor) and bench/ with the sequencer's testbench and reset test |
+| flow/ | the stock flow's configuration, SDC and hooks for the sequencer, run.sh and the power script |
+| benches/ | the ngspice decks, the sensor model, the converter's bench harness (converter.sp) and model/ with the model's block decks |
 | layout/ | draw.py, the gdstk script of the drawn comparator, mirror and switches |
-| knitratio/ | the ramp-time extractor (ramps.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the check of the comparator's load coupling (coupling.py), the gm/ID table generator (gmid.py) |
+| knitratio/ | the ramp-time extractor (ramps.py), the model (model.py) and its bench (model_bench.py, blocks.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the sequencer's bench runner (sequencer.py), the flow's report reader (flow.py), the check of the comparator's load coupling (coupling.py), the gm/ID table generator (gmid.py) |
 | signoff/ | knitratio.toml, the locked knitratio.limits.toml, one configuration a drawn cell, crossings/ for the runs outside CI, the open items and the records of design attempts |
-| tests/ | pytest; tests/synthetic.py writes the waveforms with known ramp times that the extractor is tested on, and faults/ holds the planted faults |
-| doc/ | design_review.rst (the review table), design_notes.rst (failures met, with cause and fix) and the layout plots |
+| tests/ | pytest; tests/synthetic.py writes the waveforms with known ramp times that the extractor is tested on, cases/ holds the hand-written report excerpts of the flow tests, and faults/ the planted faults |
+| doc/ | datasheet.rst, design_review.rst (the review table), design_notes.rst (failures met, with cause and fix), the plots and their scripts (plots.py, layout_png.py) |
