@@ -1,5 +1,5 @@
 knitratio capacitance-to-time converter
-======================================
+=======================================
 
 knitratio reads a capacitive pressure sensor of 2 to 12 pF in a batteryless, wirelessly powered implant. It is
 built on IHP SG13G2 with 1.2 V sg13_lv devices and runs from 1.08 to 1.32 V between 0 and 70 C. One cascoded
@@ -140,7 +140,9 @@ capacitors at their high extreme) and ff_hot (ff, 1.32 V, 70 C, at their low ext
 extracted come from the converter with the comparator, the mirror and the switches as extracted from their
 layout, and the bias loop and the reference array as schematics with estimated wire loads. Figures marked
 model come from knitratio/model.py with parameters from block runs of the same corner. The run column names
-the run that made each figure. CI is .ci/run, whose ``signoff run`` on signoff/knitratio.toml holds every row.
+the run that made each figure. CI is .ci/run on a clean clone of commit c354afe, whose ``signoff run`` on
+signoff/knitratio.toml holds every row and ended in SIGNOFF PASS. The runs outside CI are make targets recorded
+in the README.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +347,52 @@ which lists its blocks and simulates them through the netlists that signoff give
    * - Comparator and current noise
      - .noise at the comparator's trip point and of the mirror's output current (without KLU); the bench
        checks that R_SET's rppd gives 4kTR
+
+The parameters of CI's model runs are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Charging current at 0.3 V (uA)
+     - 0.9997
+     - 0.9135
+     - 1.1008
+   * - Ramp node capacitance Cp, with the comparator's input (fF)
+     - 40.7
+     - 40.7
+     - 46.5
+   * - Release charge Qrel (fC)
+     - 0.57
+     - 0.40
+     - -0.88
+   * - Reset level V0 (mV)
+     - 0.33
+     - 0.37
+     - 0.36
+   * - Current drawn from RAMP by the off gates, as fitted (nA)
+     - -0.06
+     - -0.03
+     - 1.24
+   * - Select gate at 0.3 V (ohm)
+     - 323
+     - 654
+     - 235
+   * - Reference at code 8 (pF)
+     - 12.024
+     - 13.214
+     - 10.834
+   * - Comparator delay at the 2 pF slope (ns)
+     - 14.4
+     - 16.9
+     - 12.5
+
+The fitted leak also takes up the small difference between the mirror's current just after a release and its
+DC value, which is why it is slightly negative at tt and ss_cold.
 
 The same bench runs the converter on transistors at 2 and 12 pF and compares the ratios. At tt the model's
 ramps are within 0.008 % of the transistors' at 2 pF and 0.002 % at 12 pF, and the reference within 0.0001 %.

@@ -149,7 +149,7 @@ their schematics with estimated wire loads, and the sequencer runs in Icarus thr
 | supply current (convert.idd_ua) | 12 uA at tt | 9.87 | | | met |
 | first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 5.12 | 6.53 | 4.72 | met |
 | bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 74.6 | 75.3 | 74.4 | met |
-| model against transistors at 2 and 12 pF (model.ratio_error_pct) | 0.2 % | 0.0084 | 0.0023 | 0.048 | met |
+| model against transistors at 2 and 12 pF (model.ratio_error_pct) | 0.2 % | 0.0076 | 0.0023 | 0.047 | met |
 | resolution over a 64-ramp frame (model.resolution_pct), an estimate from .noise | stretch 0.05 % rms | 0.0437 | 0.0442 | 0.0442 | stretch met |
 | sequencer against its cycle model (sequencer.failures) | 0 | 0 | | | met, RTL in Icarus |
 | sequencer outputs unknown after reset (sequencer.unknown_outputs) | 0 | 0 | | | met |
@@ -157,7 +157,7 @@ their schematics with estimated wire loads, and the sequencer runs in Icarus thr
 
 Two rows of our own hold the model's records: the comparator delay at the 2 pF slope as the model takes it
 (model.delay_ns, at most the error budget's 20 ns: 14.4, 16.9 and 12.5 ns) and the model's nonlinearity over 64
-sensors from 2 to 12 pF (model.inl_pct_fs, at most the specification's 0.3% FS: 0.018, 0.009 and 0.038). The
+sensors from 2 to 12 pF (model.inl_pct_fs, at most the specification's 0.3% FS: 0.018, 0.010 and 0.038). The
 datasheet has the model's sensitivities and plots.
 
 At tt, the frame of 5 pF gives Tsens = 1.6084 us and Tref = 3.6226 us. The ratio is 0.4440 against
@@ -258,12 +258,13 @@ extracted) took 69.4 s of user CPU at tt and 68.8 s at ss_cold on one thread of 
 (`/usr/bin/time signoff sim signoff/knitratio.toml convert --corner C --samples 0 -j 1`, both at once on an
 otherwise idle machine).
 
-The whole of CI (.ci/run on a clean clone of commit 2631581, with an empty HOME and CI=true, on 8 cores) took
-1212 s, of which the four sign-off runs took 1186 s with 98.9 min of user and 1.8 min of system CPU time in
-their processes. The whole run used 99.3 min of user and 1.9 min of system time (bash's `time` around .ci/run),
-so on a machine with 2 cores the same CI needs about 51 min. Most of it is the mismatch rows' 30 convert runs and the linearity, supply, temperature and startup
-benches at three corners. The startup bench's slow-rise case (up to 320 us of simulated time at ff_hot)
-replaced a 1 ms rise from zero that alone took about 15 CPU minutes at ss_cold.
+The whole of CI (.ci/run on a clean clone of commit c354afe, with an empty HOME and CI=true, on 8 cores) took
+1620 s, of which the four sign-off runs took 1591 s with 120.1 min of user and 2.5 min of system CPU time in
+their processes. The whole run used 120.7 min of user and 2.5 min of system time (bash's `time` around
+.ci/run), so on a machine with 2 cores the same CI needs about 62 min. Most of it is the mismatch rows' 30
+convert runs, the linearity, supply, temperature, startup and model benches at three corners, and the planted
+faults (431 s, most of it the model bench rerun at three corners with the comparator-bias fault). The model
+bench takes about 4 CPU minutes a corner, half of it the two transistor frames, and the flow about a minute.
 
 ## Files
 
