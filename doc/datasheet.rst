@@ -275,7 +275,9 @@ in the README.
      - flow netlist, typical library
      - CI, flow
 
-The stretch row on the ratio spread is met at all three corners. The resolution's stretch row is met at all
+The ss_cold and ff_hot figures of the ratio spread and the supply current come from ``make mismatch-corners``,
+run before the sequencer's last change, which no measured frame touches (see the README). The stretch row on
+the ratio spread is met at all three corners. The resolution's stretch row is met at all
 three corners as an estimate. ngspice's transient runs carry no device noise and it has no periodic noise
 analysis, so the resolution comes from .noise runs of the comparator and the charging current, weighted by the
 frame's pattern of trips and ramps (see Model).

@@ -21,8 +21,11 @@ xmirror vdd pb pc pco fb sink mirror
 vsink sink 0 0.15
 
 * current-driven ramp
+* An ideal source and capacitor are enough here, because the delay is taken from INP's own crossing. The
+* mirror's output and the gates' charge are in the ramp-node bench.
 icharge 0 inp {icharge}
 ccharge inp 0 {ccharge}
+* the converter's reset gate, so that INP is released as RAMP is
 xreset inp rst 0 0 sg13_lv_nmos w=2u l=0.13u
 vrst rst_drive 0 pwl(0 {vdd} {trelease} {vdd} {trelease + 1n} 0 {treset} 0 {treset + 1n} {vdd}
 + {trelease2} {vdd} {trelease2 + 1n} 0)

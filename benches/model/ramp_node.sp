@@ -25,6 +25,7 @@ xref ref 0 0 0 0 vddl ref_array
 xload_cmp cmp_logic cmp vddl 0 sg13g2_buf_1
 
 * known capacitor
+* An ideal capacitor, so that the charge it holds is known exactly and the rest is the node's.
 cknown sens 0 {cknown}
 
 * reset and select through the sequencer's output cells, 1 ns edges

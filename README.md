@@ -199,6 +199,12 @@ temperature extremes), and `make datasheet-plots` prints them with the runs that
 
 The model's shift and drift stay within 0.03% of the transistor runs' figures in the table of results.
 
+The mismatch, trim-code and crossing runs were made on the same analog netlists before the sequencer's
+synchroniser lost its reset and the high-at-release check took in the first two readings (doc/design_notes.rst).
+Those changes touch only the first release after a reset and a comparator already high at release, and no
+frame that these runs measure contains either, and CI's convert, linearity, supply, temperature and startup figures came out unchanged.
+They were not rerun.
+
 The mismatch case at the corners' extremes is where the select gates' leak and its mismatch show (largest at ff
 and 70 C). The trim runs show that code 0, with every trim group off and floating, now drifts no more than the
 other codes (with thin trim switches it drifted 0.200% at ff_hot against 0.095% at code 8). The passives'
