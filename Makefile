@@ -4,6 +4,11 @@ SHELL := /bin/bash
 PYTHON ?= python3
 BUILD := build
 COSIM := $(BUILD)/rtl/knitratio_cosim.vvp
+PDK_ROOT ?= /opt/pdk
+# the kit's standard-cell models, for the sequencer's clock gates (sg13g2_lgcp_1)
+CELL_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
+# Icarus says 'sorry' for edge-sensitive ifnone paths in cells that the sequencer doesn't use; only that line is dropped.
+IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 # the drawn cells first and the converter last, so that the output ends with the converter's verdict
 CONFIGS := $(filter-out %.limits.toml signoff/knitratio.toml,$(wildcard signoff/*.toml)) signoff/knitratio.toml
 CORNER ?= tt
@@ -19,7 +24,7 @@ rtl: $(COSIM)
 
 $(COSIM): rtl/knitratio_sequencer.sv rtl/knitratio_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	set -o pipefail; iverilog -g2012 -s knitratio_cosim -o $@ $^ $(CELL_VERILOG) 2>&1 | { grep -v '$(IVERILOG_NOISE)' || true; }
 
 # drawn comparator, mirror and switches into build/gds/{cell}.gds
 layout:
@@ -78,7 +83,8 @@ model-records: setup rtl layout
 sequencer:
 	$(PYTHON) -m knitratio.sequencer $(BUILD)/sequencer
 
-# the sequencer through the stock OpenROAD flow, routed, with its route and slack figures
+# the sequencer through the stock OpenROAD flow, routed, with its route and slack figures and its power from a
+# gate-level product frame
 flow:
 	bash flow/run.sh $(BUILD)/flow
 

@@ -17,6 +17,8 @@ rpor rst_n_source rst_n 1k
 * sensor is leak=1 and an open SENS pin is series=1T, each with tstop=70u for the timed-out ramps.
 .param csensor=5p tstop=60u leak=1G series=1k
 xsensor sens 0 sensor c={csensor} leak={leak} series={series}
+* the sensor's capacitance as this run sets it, for the ratio's expected value
+.csparam sensor_farad={csensor}
 
 * separate reference array at code 8, charged at 0.1 V/us for the capacitance it should give
 xreference reference_top 0 0 0 0 vddl ref_array
@@ -33,6 +35,7 @@ meas tran reference_current avg i(vreference) from=1u to=3u
 let cref = -reference_current / 0.1e6
 print cref
 echo $&cref > cref.txt
+echo $&sensor_farad > csensor.txt
 wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(xcore.fb) v(xcore.ramp) i(vdd)
 .endc
 .end

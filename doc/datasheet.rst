@@ -34,7 +34,9 @@ through its select gate until RAMP crosses VTH and the comparator output CMP ris
 through two flip-flops, which assert reset again two to three cycles later. After 64 ramps of one capacitor
 (a frame half) the sequencer selects the other. A ramp that has not ended after 64 cycles (8 us) raises FAULT
 for that ramp, and the sequence goes on, so a shorted sensor never stops the reference ramps. A comparator
-that is already high at release raises FAULT too.
+that is already high at release raises FAULT too, and so does a ramp that ends within three clock periods of
+its release: an open SENS pin, whose ramps charge only the pad and the ramp node (0.115 us at tt), reads as a
+fault and not as a pressure. The shortest legal ramp, 2 pF and the pad at ff_hot, lasts five periods.
 
 A ramp time is measured from the falling edge of the reset gate drive to the rising edge of CMP, both at half
 the supply. At tt a 5 pF sensor gives Tsens = 1.6084 us and the reference at code 8 gives Tref = 3.6226 us
@@ -101,7 +103,8 @@ Pins
      - 0 sensor, 1 reference
    * - FAULT
      - out
-     - the ramp just ended timed out, or the comparator was high at release
+     - the ramp just ended timed out, ended within three periods of its release (an open SENS pin), or the
+       comparator was high at release
 
 Operating conditions
 --------------------
@@ -262,17 +265,17 @@ in the README.
      - CI, sequencer
    * - Sequencer routed at 8 MHz: violations, worst setup and hold slack (ns)
      - 0, 0, 0
-     - 0, 9.64, 0.12
+     - 0, 9.68, 0.11
      -
      -
      - stock flow, slow and fast corners, 5 % derate
      - CI, flow
-   * - Sequencer power at 1.2 V and 25 C (uW)
+   * - Sequencer power at 1.2 V and 25 C, a simulated product frame at 5 pF (uW)
+     - 3.0 (the project's budget; missed)
+     - 5.52
      -
-     - 21.2
      -
-     -
-     - flow netlist, typical library
+     - routed netlist, typical library, activity of a gate-level frame
      - CI, flow
 
 The ss_cold and ff_hot figures of the ratio spread and the supply current come from ``make mismatch-corners``,
@@ -285,9 +288,32 @@ frame's pattern of trips and ramps (see Model).
 The comparator's delay at the 2 pF slope is a design target of the error budget (a change of 1 ns moves the
 2 pF ratio by about 0.11 %), not a row of the specification. The supply current of the analog core holds the
 bias loop, the mirror, the comparator and the drivers. The sequencer is logic and draws nothing in the
-transistor runs. The flow's power report of the routed sequencer gives 21.2 uW at 1.2 V and 25 C (17.7 uA),
-with CLK running and CMP toggling once a ramp, which is far more than the 2 uA that the supply budget gives
-the logic. Most of it is the clock into 26 flip-flops, and it is listed as open in signoff/pending.
+transistor runs, so its current stands beside the core's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Supply current at tt, 1.2 V
+     - uA
+     - Source and run
+   * - Analog core
+     - 9.87
+     - transistors, drawn cells extracted: convert.idd_ua in CI
+   * - Sequencer
+     - 4.60
+     - the flow's power report on the routed netlist (5.52 uW), with the activity of a gate-level
+       simulation of one product frame at 5 pF: flow bench in CI
+   * - Both
+     - 14.5
+     - the sum of the two; no run yet draws both from one supply
+
+The sequencer is clock-gated: only its comparator synchroniser, a 3-bit divider and two latch clock gates run on
+the free clock. Its 5.52 uW is over the 3.0 uW that the supply budget gives the logic (the row sequencer_power,
+open in signoff/pending), and the sum is over the specification's 12 uA, whose row holds the analog core alone. The report charges a quiet flip-flop 0.45 uW
+at 8 MHz, where the kit's transistor netlist draws 0.155 uW, because OpenSTA adds the Liberty's unconditional
+clock-pin group to the state-dependent ones; without those groups the report gives 3.79 uW (3.2 uA). The
+records are in signoff/attempts/sequencer_power.md.
 
 Sensitivities
 -------------
@@ -439,4 +465,5 @@ Open items
 
 The extraction leaves out the coupling between the comparator's interleaved load resistors, which adds about
 1.1 ns (tt) and 1.3 ns (ss_cold) to the 2 pF delay on the schematic (``python3 -m knitratio.coupling``). The
-sequencer's power is over its budget. Both are listed in signoff/pending.
+sequencer's power, 5.52 uW against its 3.0 uW budget, leaves the IP over the specification's 12 uA. Both are
+listed in signoff/pending.

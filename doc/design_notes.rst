@@ -139,6 +139,45 @@ High at release judged two cycles early
    after release with no FAULT, which a reader would take for a very short ramp. The first two readings in
    RAMP were sampled at or before the release edge, so a trip seen there now raises FAULT too.
 
+Clock tree on a gated sequencer
+   With the stock CTS settings the flow built a tree on all three clocks of the clock-gated sequencer: a root
+   of sg13g2_buf_4, leaves of sg13g2_buf_8, and delay buffers and dummy loads that balanced the gates'
+   sinks against the free clock's. For seven sinks at 8 MHz that tree took 2.8 of 7.35 uW. CTS now builds
+   a tree of sg13g2_buf_1 on the free clock alone, and each gate drives its own flip-flops, which took the
+   sequencer to 5.52 uW; the flow's hold repair covers the gate's delay. Leaving the free clock without a
+   tree cost more (5.98 uW), because its flip-flops then see the bench's 2 ns edges.
+
+Reset count on the state clock
+   The plan ran the reset count on the state clock, which kept that clock open for all four reset cycles of
+   every ramp, about a quarter of the periods. The divider now counts the reset too (it is cleared whenever
+   the state changes), and the state clock opens in RESET only at the release edge.
+
+SDF that Icarus could not read
+   OpenSTA writes conditional paths of the mux and AOI cells as COND entries such as
+   "A0 == 1'b1 & A1 == 1'b0", which Icarus's SDF reader rejects, and with them the whole annotation; the
+   header's voltage and temperature come as min::max, which Icarus reports as an error. Icarus ignores every
+   COND entry it can read, so knitratio/gatelevel.py leaves the conditional entries out, which keeps each
+   arc's unconditional delay, and gives the header triples their typical value. Icarus also needs
+   -ginterconnect for the INTERCONNECT delays.
+
+Reset unknown for one clock in the frame bench
+   The first frame bench held RST_N low from time 0. The declaration's value raises no event, so the RTL's
+   asynchronous reset took effect only at the first clock, while the netlist's primitives took it at once,
+   and the two runs' outputs differed before the first edge. RST_N now starts unknown and falls at 1 ns, as
+   it would while the supply comes up.
+
+Flip-flops' clock pins in the power report
+   The flow's report charges a quiet sg13g2_dfrbpq_1 0.45 uW at 8 MHz. OpenSTA adds the typical Liberty's
+   unconditional internal_power group of the CLK pin (0.25 uW) at a duty of 1 on top of the state-dependent
+   groups (0.18 uW); the kit's transistor netlist draws 0.155 uW (signoff/attempts/sequencer_power_cells.py).
+   The row keeps the report as it is, and signoff/attempts/sequencer_power.md gives the figure without those
+   groups (3.79 uW) beside it.
+
+Sensor of the convert bench's expected ratio
+   The convert bench's post step passed --sensor-pf 5 whatever the run's csensor was, so a run at 2 pF
+   printed -55 % for a converter within 0.03 % FS of its line. The deck now writes the sensor's capacitance
+   as the run sets it (csensor.txt), and the extractor reads it.
+
 Icarus runs once in a process
    Icarus's engine is single-shot in a process. The convert deck first measured Cref with an AC analysis,
    and the following transient found a sequencer with no ports ("mismatched XSPICE/co-simulator input

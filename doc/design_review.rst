@@ -5,8 +5,10 @@ The plan was worked through before any circuit was designed, on concrete cases: 
 start-up at the worst corner with real loads, the logic's sequences and the CPU time of the longest run. Every
 fault that a case showed is listed below with that case, and the plan was fixed with no requirement eased. Rows 1
 to 10 come from the plan. Rows R1 to R10 come from the first circuit: its netlists, benches and extractor, the
-waveforms of a convert run at tt with the bias nodes saved, and operating points at the corners' extremes. The
-last column names the test or run that covers each finding.
+waveforms of a convert run at tt with the bias nodes saved, and operating points at the corners' extremes. Rows
+D1 to D6 come from the converter with its comparator, mirror and switches drawn, and rows P1 to P5 from the plan
+for the IP's power, the drawn core and the modes (below). The last column names the test or run that covers each
+finding.
 
 .. list-table::
    :header-rows: 1
@@ -22,10 +24,14 @@ last column names the test or run that covers each finding.
        Miller zero stays at gm2 / Cc. With a 0.25/0.5 uA OTA the zero sits at a fifth of crossover at
        ss_cold and costs most of the phase margin, whatever Cc is.
      - risks bias_phase_margin
-     - Cc has an rppd nulling resistor in series (180 kohm, above 1/gm2 at 70 C), and the PB pole is placed
-       with every gate on PB counted.
-     - loop_gain bench at every corner (bias_phase_margin), and the planted fault
-       tests/faults/compensation_mirror_gate.patch.
+     - The first circuit put an rppd nulling resistor in series with a Miller Cc. Since R3 there is no
+       Miller capacitor and no nulling resistor: stage1 drives a cascoded NMOS into a PMOS diode on PB, and
+       Cc (1 pF) goes from stage1 to ground, so the loop's dominant pole is at stage1 and the pole at PB,
+       with every gate on PB counted, lies well above crossover. loop_gain gives 74.6, 75.3 and 74.4 deg of
+       phase margin at tt, ss_cold and ff_hot, with crossover at 581, 553 and 579 kHz and 35.2, 34.4 and
+       36.2 dB of DC loop gain.
+     - loop_gain bench at every corner (bias_phase_margin, CI; crossover and DC gain from ``make blocks``,
+       recorded in the README), and the planted fault tests/faults/compensation_mirror_gate.patch.
    * - 2
      - Opening the loop at the OTA output with one voltage source lets the ideal source drive PB, which hides
        the second pole. Loops with 46 to 61 degrees read 77 to 79.
@@ -223,3 +229,124 @@ ff_hot, and the supply's slow rise and steps.
      - The cascode gate is two stacked diodes on a 50 nA copy: 0.093 V of margin for the cascode at ss_cold
        and 0.089 V for the driver at ff_hot.
      - Operating point at ss_cold and ff_hot (signoff/attempts/startup_5_margins.py).
+
+Review of the drawn converter
+-----------------------------
+
+The converter with its comparator, mirror and switches drawn, read as at a design review: netlists, layout
+script, benches, model and datasheet, operating points at the corners' extremes and the waveforms of a CI run
+at tt. Rows D2 and D4 are answered by work not built yet and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The analog core draws 9.87 uA at tt and 1.2 V, but the routed sequencer, with every one of its 26
+       flip-flops on the free 8 MHz clock, drew 21.2 uW (17.7 uA) in the flow's power report, so the IP drew
+       about 27.6 uA against the specification's 12 uA.
+     - the IP misses its supply current
+     - The sequencer is clock-gated: only the comparator synchroniser, a 3-bit divider and two sg13g2_lgcp_1
+       run on the free clock, the state and outputs on a gated clock open a few periods a ramp, and the ramp
+       count on a gate of its own. Its power comes from the routed netlist with the activity of a gate-level
+       product frame: 5.52 uW (4.6 uA), against the logic's 3.0 uW, after three recorded attempts
+       (signoff/attempts/sequencer_power.md). The whole-IP bench, which runs the routed sequencer on
+       transistors with the core from one supply, is not built yet.
+     - flow bench: the row sequencer_power (open in signoff/pending with its figure); the whole-IP bench not
+       yet.
+   * - D2
+     - The logic's drivers hang on an ideal supply of their own, so no run sees the clock's charge on the
+       core's supply.
+     - risks nonlinearity and supply_shift unseen
+     - Not built yet: supply pins of the logic's own, and the whole-IP bench from one source.
+     - not yet.
+   * - D3
+     - With SENS open the sensor ramps charge only the pad and the ramp node (0.115 us at tt), no ramp was
+       faulted, and the ratio read 0.032, a legal-looking pressure.
+     - a broken bond gives a legal-looking value
+     - A ramp that ends within three periods of its release raises FAULT: the sequencer reads the divider's
+       count at the trip, and a first reading at a count below 5 was sampled within three periods of the
+       release edge. The shortest legal ramp (2 pF and the pad at ff_hot) lasts 0.63 us, five periods.
+     - ``make cases`` at tt: with SENS open all 16 sensor ramps (115 ns) end with FAULT, the 12 reference
+       ramps keep their 3.6226 us, and no ratio is printed (recorded in the README); the sequencer bench's
+       case early_trips (trips in each of the first five periods, FAULT in the first three);
+       tests/test_ramps.py::test_open_pin_faults_its_sensor_ramps_and_keeps_the_references.
+   * - D4
+     - sign-off labels every row on the schematic while the bias loop, the reference array and the kit's
+       buffer have no layout, the nonlinearity row too, whose limit says extracted.
+     - the specification's "extracted" is not shown
+     - Not built yet: the bias loop and the reference array drawn, the buffer from the kit's layout.
+     - not yet.
+   * - D5
+     - Row 1 of this table described a 180 kohm nulling resistor in series with Cc that the bias loop has
+       not had since R3.
+     - minor
+     - Row 1 now states the compensation in place, with the loop_gain figures.
+     - this table.
+   * - D6
+     - The convert bench's post step passed --sensor-pf 5 whatever csensor was, so a run at another sensor
+       printed its error against 5 pF.
+     - minor (misleads a user)
+     - The deck writes the sensor's capacitance as the run sets it (csensor.txt, through .csparam), and the
+       extractor reads it from there unless --sensor-pf is given.
+     - tests/test_ramps.py::test_error_is_against_the_runs_own_sensor and
+       test_missing_sensor_capacitance_fails; a convert run at tt with csensor=2p (recorded in the README).
+
+Review of the plan for power, the drawn core and the modes
+----------------------------------------------------------
+
+The plan's newer parts, read by one reviewer with the specification and the plan, with the built netlists for
+facts. Rows P2, P3 and P5 are answered by work not built yet and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With only the synchroniser and the gate on the free clock and the gate opened by a trip, a shorted
+       sensor never trips, so the state never gets a clock: no timeout, no FAULT, no reference ramps, and no
+       count of the periods for the open-pin and high-at-release checks.
+     - blocks sequencer_bench
+     - A 3-bit divider on the free clock counts the periods since the state last changed (it is cleared at
+       each release and each ramp's end, and counts the reset), and the state clock opens on each of its
+       ticks in RAMP, so eight ticks make the 64-cycle timeout. The count at a trip, {ticks, divider}, gives
+       the open-pin and high-at-release checks.
+     - sequencer bench: case never_rises_gated (every ramp times out on the ticks alone) and early_trips;
+       ``make cases`` at tt with the sensor shorted: every sensor ramp times out with FAULT and the reference
+       ramps keep their 3.6226 us (recorded in the README).
+   * - P2
+     - Switching the comparator's threshold back to VTH after a voltage part kicks the bias loop.
+     - risks the sensor ratio with the voltage part on
+     - Not built yet (the voltage channel).
+     - not yet.
+   * - P3
+     - The voltage range's bottom at ff_hot leaves the preamp little headroom and a ramp under the
+       three-period fault.
+     - risks the voltage channel's error and spread
+     - Not built yet (the voltage channel).
+     - not yet.
+   * - P4
+     - A Liberty count puts the free clock's synchroniser, divider and gate at about 2.0 uW and the gated
+       domain at 1.6 uW, over the logic's 3.0 uW.
+     - risks the IP's supply current
+     - The ramp count on a gate of its own, the reset counted by the divider so that the state clock opens in
+       RESET only at the release edge, a Gray-coded divider, and a clock tree on the free clock alone. The
+       flow's report with a simulated frame's activity gives 5.52 uW. The five flip-flops and two gates on the
+       free clock take 3.11 uW of it, more than the count above, partly because OpenSTA adds the Liberty's
+       unconditional clock-pin group on top of the state-dependent ones (3.79 uW without it).
+     - flow bench: the row sequencer_power, open in signoff/pending with its three attempts.
+   * - P5
+     - The whole-IP bench with about 1,400 logic MOSFETs is too slow for CI as first planned.
+     - blocks the whole-IP row; risks CI's 30 minutes
+     - Not built yet (the whole-IP bench).
+     - not yet.

@@ -25,9 +25,14 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # clock tree
-# Liberty's fanout limit of 8 holds on the clock nets too, so leaves are clustered by eight at most.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Only the free clock gets a tree, of sg13g2_buf_1, since it runs every period and arrives with the bench's
+# 2 ns edges. Each clock gate drives its own flip-flops (eight at most, Liberty's fanout limit), which run a
+# few periods a ramp. The stock settings built a root of buf_4 and leaves of buf_8 on all three clocks, with
+# delay buffers and dummy loads to balance the gated against the free sinks; at 8 MHz with 125 ns to spare
+# there is no skew to balance, and that tree alone took 2.8 uW of a 7.3 uW sequencer.
+export CTS_ARGS = -clk_nets clk -repair_clock_nets -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1 \
+    -sink_clustering_size 8 -distance_between_buffers 1000 -delay_buffer_derate 0 -dont_use_dummy_load \
+    -no_insertion_delay
 
 # The flow's own repair after the tree is skipped, and redone in the hook once the SDC has been read again
 # against the built tree, so that port delays count from the registers' mean clock arrival.

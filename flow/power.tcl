@@ -1,17 +1,12 @@
-# Power of the routed sequencer at 1.2 V and 25 C, from the kit's typical library and the flow's parasitics
+# Power of the routed sequencer at the typical corner, with the activity of a gate-level simulation of one
+# product frame at 5 pF (knitratio.gatelevel)
 
-read_liberty $::env(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
-read_verilog $::env(RESULTS)/6_final.v
-link_design knitratio_sequencer
-read_spef $::env(RESULTS)/6_final.spef
-
-create_clock -name clk -period 125 [get_ports clk]
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] typical.tcl]
 
 # activity
-# rst_n is static in operation. CMP rises and falls once a ramp, and the shortest ramp with its reset and
-# synchroniser lasts about 12 clock periods, so it toggles at most 0.17 times a period.
-set_power_activity -input -activity 0
-set_power_activity -input_ports cmp -activity 0.17
-
+# Every pin of the netlist takes its activity from the VCD, which spans the frame alone, from its first
+# release to the release that starts the next frame.
+read_vcd -scope $::env(VCD_SCOPE) $::env(VCD)
+report_activity_annotation
 report_power
+report_power -instances [get_cells *]

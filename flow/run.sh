@@ -36,13 +36,8 @@ fi
 # stage times, from the flow's own summary
 make -s -f "$flow_home/Makefile" "${settings[@]}" elapsed >&2 || true
 
-# power at the typical corner, which the flow's own corners don't cover
-results="$work/results/ihp-sg13g2/knitratio_sequencer/base"
-if ! PLATFORM_LIB="$flow_home/platforms/ihp-sg13g2/lib" RESULTS="$results" \
-        sta -no_init -exit "$root/flow/power.tcl" > "$work/power_typical.rpt" 2>&1; then
-    echo "run.sh: the power report failed, see $work/power_typical.rpt" >&2
-    exit 1
-fi
-
+# power at the typical corner, which the flow's own corners don't cover, with the activity of a gate-level
+# simulation of one product frame
 cd "$root"
+python3 -m knitratio.gatelevel "$work"
 python3 -m knitratio.flow "$work"

@@ -143,8 +143,18 @@ def final_slacks(finish_report, finish_metrics, corners=CORNERS):
 
 
 def typical_power(path):
-    """Total power in W from the report_power of flow/power.tcl."""
+    """Total power in W from the report_power of flow/power.tcl, where every pin's activity came from the VCD
+    of the gate-level frame."""
     text = read_text(path)
+    annotated = re.findall(r"^Annotated (\d+) pin activities\.\s*$", text, flags=re.MULTILINE)
+    from_vcd = re.findall(r"^vcd\s+(\d+)\s*$", text, flags=re.MULTILINE)
+    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, flags=re.MULTILINE)
+    if len(annotated) != 1 or len(from_vcd) != 1 or len(unannotated) != 1:
+        raise FlowError(f"{path}: no single record of the activity read from the VCD")
+    if int(annotated[0]) == 0 or int(from_vcd[0]) != int(annotated[0]):
+        raise FlowError(f"{path}: {annotated[0]} pin activities annotated, {from_vcd[0]} of them from the VCD")
+    if int(unannotated[0]) != 0:
+        raise FlowError(f"{path}: {unannotated[0]} pins have no activity from the VCD")
     totals = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$", text, flags=re.MULTILINE)
     if len(totals) != 1:
         raise FlowError(f"{path}: expected one Total line of report_power, found {len(totals)}")

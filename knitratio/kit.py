@@ -8,6 +8,9 @@ from pathlib import Path
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = MODELS.parent / ".spiceinit"
+# The kit's standard-cell Verilog models, which the sequencer's RTL needs for its clock gates (sg13g2_lgcp_1)
+CELL_VERILOG = tuple(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog" / name
+                     for name in ("sg13g2_stdcell.v", "sg13g2_udp.v"))
 
 CORNERS = {
     "tt": {"process": "tt", "vdd": 1.2, "temp": 27, "res": "typ", "cap": "typ"},

@@ -211,7 +211,8 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=CLOCK_PERIOD)
     parser.add_argument("--reset-cycles", type=int, default=RESET_CYCLES)
     parser.add_argument("--ramps", type=int, default=RAMPS)
-    parser.add_argument("--sensor-pf", type=float, default=5.0)
+    parser.add_argument("--sensor-pf", type=float,
+                        help="the sensor's capacitance (pF); convert reads it from the run's csensor.txt without it")
     parser.add_argument("--pad-pf", type=float, default=0.3)
     parser.add_argument("--cases", nargs="+", default=[], help="file stems of the runs, for startup, linearity, supply and temperature")
     args = parser.parse_args(argv)
@@ -246,7 +247,9 @@ def _convert(args):
     if not later:
         raise ExtractionError("the frame's last ramp is not followed by a release, so the frame is not whole")
     measured = ratio(chosen)
-    expected = (args.sensor_pf + args.pad_pf) * 1e-12 / number(Path(args.folder) / "cref.txt", 1e-12, 1e-10, "reference capacitance")
+    sensor = args.sensor_pf * 1e-12 if args.sensor_pf is not None else number(
+        Path(args.folder) / "csensor.txt", 1e-13, 1e-10, "sensor capacitance")
+    expected = (sensor + args.pad_pf * 1e-12) / number(Path(args.folder) / "cref.txt", 1e-12, 1e-10, "reference capacitance")
     yield f"ratio = {measured:.7g}"
     yield f"ratio_error_pct = {(measured / expected - 1) * 100:.5g}"
     yield f"idd_ua = {mean_current(data, chosen[0].release, later[0]) * 1e6:.5g}"

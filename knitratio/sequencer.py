@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .kit import CELL_VERILOG
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "rtl" / "knitratio_sequencer.sv"
 BENCHES = {"failures": "knitratio_sequencer_tb", "unknown_outputs": "knitratio_sequencer_reset_tb"}
@@ -52,7 +54,7 @@ def run(folder, figure, ramps):
     image, log = folder / f"{name}.vvp", folder / f"{name}.log"
 
     command = ["iverilog", "-g2012", "-s", bench, f"-P{bench}.RAMPS={ramps}", "-o", str(image),
-               str(DESIGN), str(ROOT / "rtl" / "bench" / f"{bench}.sv")]
+               str(DESIGN), str(ROOT / "rtl" / "bench" / f"{bench}.sv"), *map(str, CELL_VERILOG)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"iverilog failed on {bench}: {done.stderr.strip()}")
@@ -85,6 +87,9 @@ def main(argv=None):
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} is not on the PATH")
+        for path in CELL_VERILOG:
+            if not path.is_file():
+                raise BenchError(f"{path}: the kit's cell models are missing")
         for figure in BENCHES:
             for ramps in RAMPS:
                 value, clocks = run(folder, figure, ramps)

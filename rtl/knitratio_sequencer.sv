@@ -1,8 +1,18 @@
-// Ramp sequencer of the knitratio converter.
+// Ramp sequencer of the knitratio converter, clock-gated.
 // It holds the ramp node in reset for RESET_CYCLES clocks, releases a ramp on a rising clock edge and ends
-// it when the synchronised comparator output rises, or after TIMEOUT_CYCLES with FAULT raised. After RAMPS
-// ramps of one capacitor it selects the other. Out of the asynchronous reset it waits in WAIT, with the
-// ramp node held, until the comparator reads low.
+// it when the synchronised comparator output rises, or after TIMEOUT_CYCLES with FAULT raised. A ramp that
+// ends within three clock periods of its release (an open sensor pin, or a comparator already high) raises
+// FAULT too. After RAMPS ramps of one capacitor it selects the other. Out of the asynchronous reset it waits
+// in WAIT, with the ramp node held, until the comparator reads low.
+//
+// Only the comparator synchroniser, a 3-bit divider and two of the kit's latch clock gates run on the free
+// clock. The divider counts the periods since the state last changed: it is cleared at each release, at
+// each ramp's end and when WAIT ends, so it also counts the reset. It counts in Gray code, so that one of
+// its flip-flops toggles a period. The state and the outputs run on state_clk, which is open in WAIT, at
+// the release edge, for the cycle after the synchroniser reads a trip, and on each of the divider's ticks
+// in RAMP, so that eight ticks make the timeout. The ramp count and SEL run on count_clk, open once a ramp,
+// at its end. The periods since release are {ticks, divider} at every edge that state_clk passes, which is
+// what a plain cycle counter would hold there.
 
 `timescale 1ns / 1ps
 
@@ -20,24 +30,89 @@ module knitratio_sequencer #(
     output logic fault
 );
 
-    typedef enum logic [1:0] {
-        WAIT  = 2'd0,
-        RESET = 2'd1,
-        RAMP  = 2'd2
-    } state_t;
+    localparam int DIVIDER_BITS = 3;
+    localparam int DIVIDE = 2 ** DIVIDER_BITS;
+    localparam int TICKS = TIMEOUT_CYCLES / DIVIDE;
+    localparam int TICK_BITS = 3;
+    localparam int RAMP_BITS = $clog2(RAMPS);
+    // A trip first read at a count below this was sampled within three periods of the release edge: the
+    // comparator reads through two flip-flops, and the state reads the second one's output.
+    localparam int SHORT_COUNT = 5;
 
-    localparam int COUNT_BITS = $clog2(TIMEOUT_CYCLES + RESET_CYCLES + 1);
-    localparam int RAMP_BITS = $clog2(RAMPS + 1);
+    // The divider makes the timeout in whole ticks and counts RESET.
+    if (TIMEOUT_CYCLES % DIVIDE != 0 || TICKS > 2 ** TICK_BITS || RESET_CYCLES > DIVIDE
+            || RESET_CYCLES < 1 || RAMPS < 2 || 2 ** RAMP_BITS != RAMPS)
+        $error("knitratio_sequencer: unsupported RAMPS, RESET_CYCLES or TIMEOUT_CYCLES");
 
-    state_t state;
-    logic [COUNT_BITS-1:0] cycles;
+    // The state is WAIT (waiting), RESET (neither) or RAMP (ramp_en). RST is the inverse of RAMP_EN.
+    logic waiting;
+    logic [TICK_BITS-1:0] ticks;
+    logic [DIVIDER_BITS-1:0] divider;
     logic [RAMP_BITS-1:0] ramps;
     logic reset_meta, reset_sync;
     logic cmp_meta, cmp_sync;
-    logic high_at_release;
+    logic state_clk, count_clk;
+
+    wire in_reset = !waiting && !ramp_en;
+    wire [DIVIDER_BITS-1:0] count = from_gray(divider);
+    wire tick = count == DIVIDER_BITS'(DIVIDE - 1);
+    wire timeout = tick && ticks == TICK_BITS'(TICKS - 1);
+    wire release_edge = in_reset && count == DIVIDER_BITS'(RESET_CYCLES - 1);
+    wire ramp_end = ramp_en && !waiting && (cmp_sync || timeout);
+    wire wait_end = waiting && (!cmp_sync || timeout);
+    wire early = ticks == '0 && count < DIVIDER_BITS'(SHORT_COUNT);
+
+    assign rst = !ramp_en;
+
+    function automatic logic [DIVIDER_BITS-1:0] to_gray(logic [DIVIDER_BITS-1:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    function automatic logic [DIVIDER_BITS-1:0] from_gray(logic [DIVIDER_BITS-1:0] value);
+        logic [DIVIDER_BITS-1:0] binary;
+        binary[DIVIDER_BITS-1] = value[DIVIDER_BITS-1];
+        for (int bit_index = DIVIDER_BITS - 2; bit_index >= 0; bit_index--)
+            binary[bit_index] = binary[bit_index + 1] ^ value[bit_index];
+        return binary;
+    endfunction
+
+    // free clock: comparator synchroniser
+    // It has no reset and samples through the system's reset, so WAIT reads the comparator as it is
+    // from its first cycle. A cleared synchroniser read low and let the first ramp start on a high CMP.
+    always_ff @(posedge clk) begin
+        cmp_meta <= cmp;
+        cmp_sync <= cmp_meta;
+    end
+
+    // free clock: periods since the state last changed, in Gray code
+    always_ff @(posedge clk or negedge reset_sync) begin
+        if (!reset_sync)
+            divider <= '0;
+        else if (release_edge || ramp_end || wait_end)
+            divider <= '0;
+        else
+            divider <= to_gray(count + 1'b1);
+    end
+
+    // clock gates
+    // Each latch takes its enable while clk is low, so an enable that the edge before set passes the next
+    // edge whole. While reset holds the state in WAIT, state_clk is open.
+    sg13g2_lgcp_1 state_gate (
+        .CLK(clk),
+        .GATE(waiting || release_edge || (ramp_en && (cmp_sync || tick))),
+        .GCLK(state_clk)
+    );
+
+    sg13g2_lgcp_1 count_gate (
+        .CLK(clk),
+        .GATE(ramp_end),
+        .GCLK(count_clk)
+    );
 
     // reset release synchroniser
-    always_ff @(posedge clk or negedge rst_n) begin
+    // It runs on state_clk, which is open for as long as the state is held in WAIT by this reset, and needs
+    // no clock once it has released.
+    always_ff @(posedge state_clk or negedge rst_n) begin
         if (!rst_n) begin
             reset_meta <= 1'b0;
             reset_sync <= 1'b0;
@@ -47,73 +122,53 @@ module knitratio_sequencer #(
         end
     end
 
-    // comparator synchroniser
-    // It has no reset and samples through the system's reset, so WAIT reads the comparator as it is
-    // from its first cycle. A cleared synchroniser read low and let the first ramp start on a high CMP.
-    always_ff @(posedge clk) begin
-        cmp_meta <= cmp;
-        cmp_sync <= cmp_meta;
+    // sequence
+    always_ff @(posedge state_clk or negedge reset_sync) begin
+        if (!reset_sync) begin
+            waiting <= 1'b1;
+            ramp_en <= 1'b0;
+            ticks <= '0;
+            fault <= 1'b0;
+        end else if (waiting) begin
+            // WAIT, clocked every period
+            ramp_en <= 1'b0;
+            if (tick)
+                ticks <= ticks + 1'b1;
+            if (!cmp_sync || timeout) begin
+                fault <= cmp_sync;
+                waiting <= 1'b0;
+                ticks <= '0;
+            end
+        end else if (in_reset) begin
+            // RESET, clocked at its last edge alone, where the divider has counted its cycles
+            if (release_edge) begin
+                ramp_en <= 1'b1;
+                ticks <= '0;
+                fault <= 1'b0;
+            end
+        end else begin
+            // RAMP, clocked at each tick and at the cycle after a trip
+            if (tick)
+                ticks <= ticks + 1'b1;
+            if (cmp_sync || timeout) begin
+                // The first two readings were sampled at or before the release edge, so the comparator was
+                // high at release; the next three see a ramp that ended within three periods.
+                fault <= !cmp_sync || early;
+                ramp_en <= 1'b0;
+                ticks <= '0;
+            end
+        end
     end
 
-    // sequence
-    always_ff @(posedge clk or negedge reset_sync) begin
+    // ramp count, clocked once a ramp at its end
+    always_ff @(posedge count_clk or negedge reset_sync) begin
         if (!reset_sync) begin
-            state <= WAIT;
-            cycles <= '0;
             ramps <= '0;
-            rst <= 1'b1;
-            ramp_en <= 1'b0;
             sel <= 1'b0;
-            fault <= 1'b0;
-            high_at_release <= 1'b0;
         end else begin
-            case (state)
-                WAIT: begin
-                    cycles <= cycles + 1'b1;
-                    if (!cmp_sync || cycles == COUNT_BITS'(TIMEOUT_CYCLES - 1)) begin
-                        fault <= cmp_sync;
-                        state <= RESET;
-                        cycles <= '0;
-                    end
-                end
-
-                RESET: begin
-                    cycles <= cycles + 1'b1;
-                    if (cycles == COUNT_BITS'(RESET_CYCLES - 1)) begin
-                        state <= RAMP;
-                        cycles <= '0;
-                        rst <= 1'b0;
-                        ramp_en <= 1'b1;
-                        fault <= 1'b0;
-                        high_at_release <= cmp_sync;
-                    end
-                end
-
-                RAMP: begin
-                    cycles <= cycles + 1'b1;
-                    if (cmp_sync || cycles == COUNT_BITS'(TIMEOUT_CYCLES - 1)) begin
-                        // The first two readings in RAMP were sampled at or before the release edge, so a
-                        // trip seen there was high at release. It is reported, not timed.
-                        fault <= !cmp_sync || high_at_release || cycles < COUNT_BITS'(2);
-                        state <= RESET;
-                        cycles <= '0;
-                        rst <= 1'b1;
-                        ramp_en <= 1'b0;
-                        if (ramps == RAMP_BITS'(RAMPS - 1)) begin
-                            ramps <= '0;
-                            sel <= !sel;
-                        end else begin
-                            ramps <= ramps + 1'b1;
-                        end
-                    end
-                end
-
-                default: begin
-                    state <= WAIT;
-                    rst <= 1'b1;
-                    ramp_en <= 1'b0;
-                end
-            endcase
+            ramps <= ramps + 1'b1;
+            if (ramps == RAMP_BITS'(RAMPS - 1))
+                sel <= !sel;
         end
     end
 

@@ -19,11 +19,12 @@ class Trace:
 
 
 def sequence(durations, references, vdd=1.2, first_release=1e-6, reset=500e-9, latency=300e-9, timeout=8e-6,
-             rg_edge=EDGE, stop=None, supply=None, current=9e-6, extra_resets=(), fb=(0.3, 0.3)):
+             rg_edge=EDGE, stop=None, supply=None, current=9e-6, extra_resets=(), fb=(0.3, 0.3), faulted=()):
     """Waveforms for ramps of the given durations (None for a timed-out ramp) on the given capacitors.
 
     A tuple (start, length) in extra_resets replaces the reset length before ramp number start. FB sits at
-    fb[0] while the sensor is selected and at fb[1] while the reference is."""
+    fb[0] while the sensor is selected and at fb[1] while the reference is. The ramps numbered in faulted end
+    on the comparator with FAULT raised, as a ramp that ends within three periods of its release does."""
     rg, cmp, sel, fault = Trace(vdd), Trace(0.0), Trace(vdd if references[0] else 0.0), Trace(0.0)
     release = first_release
     lengths = dict(extra_resets)
@@ -36,11 +37,13 @@ def sequence(durations, references, vdd=1.2, first_release=1e-6, reset=500e-9, l
             cmp.step(release + duration, vdd)
             reset_start = release + duration + latency
             cmp.step(reset_start + 20e-9, 0.0)
+            if index in faulted:
+                fault.step(reset_start, vdd)
         rg.step(reset_start, vdd, rg_edge)
         if index + 1 < len(references) and references[index + 1] != reference:
             sel.step(reset_start, vdd if references[index + 1] else 0.0)
         release = reset_start + lengths.get(index + 1, reset)
-        if duration is None:
+        if duration is None or index in faulted:
             fault.step(release, 0.0)
     rg.step(release, 0.0, rg_edge)
     end = stop if stop is not None else release + 1e-6

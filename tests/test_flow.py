@@ -199,7 +199,7 @@ def test_garbled_drc_report_fails(tmp_path):
         flow.figures(work)
 
 
-@pytest.mark.parametrize("damage", ["missing", "two", "garbled"])
+@pytest.mark.parametrize("damage", ["missing", "two", "garbled", "no_vcd", "unannotated", "none_annotated"])
 def test_bad_power_report_fails(tmp_path, damage):
     work, _, _ = work_tree(tmp_path)
     report = work / "power_typical.rpt"
@@ -208,7 +208,14 @@ def test_bad_power_report_fails(tmp_path, damage):
         report.unlink()
     elif damage == "two":
         report.write_text(text + text)
-    else:
+    elif damage == "garbled":
         report.write_text(text.replace("2.19e-05 100.0%", "2.19x-05 100.0%"))
+    elif damage == "no_vcd":
+        # report_power on activities that were never read from a VCD
+        report.write_text("\n".join(line for line in text.splitlines() if not line.startswith(("Annotated", "vcd", "unannotated"))))
+    elif damage == "unannotated":
+        report.write_text(text.replace("unannotated     0", "unannotated    12"))
+    else:
+        report.write_text(text.replace("Annotated 351", "Annotated 0").replace("vcd           351", "vcd             0"))
     with pytest.raises(flow.FlowError):
         flow.figures(work)

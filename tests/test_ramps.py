@@ -15,10 +15,13 @@ def frame_data(durations=None, **options):
     return sequence(durations + [REFERENCE], FRAME + [False] * 4 + [True], **options)
 
 
-def convert(tmp_path, columns, cref=12e-12, *extra):
+def convert(tmp_path, columns, cref=12e-12, *extra, csensor=5e-12):
+    """The convert figures of a run whose deck wrote the reference and, unless csensor is None, the sensor."""
     write(tmp_path / "ramps.txt", columns)
     (tmp_path / "cref.txt").write_text(f"cref = {cref:.6e}\n")
-    return extractor.main(["convert", str(tmp_path), "--sensor-pf", "5", *extra])
+    if csensor is not None:
+        (tmp_path / "csensor.txt").write_text(f"{csensor:.6E}\n")
+    return extractor.main(["convert", str(tmp_path), *extra])
 
 
 def figures(capsys):
@@ -35,6 +38,24 @@ def test_ratio_of_a_known_frame(tmp_path, capsys):
     assert found["ratio_error_pct"] == pytest.approx((SENSOR / REFERENCE / (5.3 / 12) - 1) * 100, abs=0.02)
     assert found["idd_ua"] == pytest.approx(9.0, rel=1e-3)
     assert found["faulted_ramps"] == 0
+
+
+def test_error_is_against_the_runs_own_sensor(tmp_path, capsys):
+    # The deck writes the sensor's capacitance as the run set it, here 2 pF, and the expected ratio follows.
+    assert convert(tmp_path, frame_data(), csensor=2e-12) == 0
+    found = figures(capsys)
+    assert found["ratio_error_pct"] == pytest.approx((SENSOR / REFERENCE / (2.3 / 12) - 1) * 100, abs=0.02)
+
+
+def test_sensor_given_on_the_command_line_wins(tmp_path, capsys):
+    assert convert(tmp_path, frame_data(), 12e-12, "--sensor-pf", "5", csensor=2e-12) == 0
+    found = figures(capsys)
+    assert found["ratio_error_pct"] == pytest.approx((SENSOR / REFERENCE / (5.3 / 12) - 1) * 100, abs=0.02)
+
+
+def test_missing_sensor_capacitance_fails(tmp_path, capsys):
+    assert convert(tmp_path, frame_data(), csensor=None) == 1
+    assert "sensor capacitance" in capsys.readouterr().err
 
 
 def test_unequal_ramps_are_averaged_per_capacitor(tmp_path, capsys):
@@ -119,6 +140,18 @@ def test_shorted_sensor_reports_its_faults_and_no_ratio(tmp_path, capsys):
     assert found["sensor_faulted"] == 9 and found["sensor_timed"] == 0
     assert found["reference_timed"] == 8 and found["reference_faulted"] == 0
     assert found["reference_ramp_us"] == pytest.approx(3.6, rel=1e-4)
+    assert "ratio" not in found
+
+
+def test_open_pin_faults_its_sensor_ramps_and_keeps_the_references(tmp_path, capsys):
+    # With SENS open the sensor ramps end on the comparator within three periods, each with FAULT raised.
+    durations = [0.115e-6] * 4 + [REFERENCE] * 4 + [0.115e-6] * 4 + [REFERENCE] * 4
+    short = {0, 1, 2, 3, 8, 9, 10, 11, 16}
+    columns = sequence(durations + [0.115e-6], FRAME + FRAME + [False], faulted=short)
+    assert convert(tmp_path, columns) == 0
+    found = figures(capsys)
+    assert found["sensor_faulted"] == 9 and found["sensor_timed"] == 0
+    assert found["reference_timed"] == 8 and found["reference_faulted"] == 0
     assert "ratio" not in found
 
 

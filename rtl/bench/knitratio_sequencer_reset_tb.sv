@@ -1,4 +1,5 @@
-// Reset test of the ramp sequencer: every output must be known from the first clock after reset is applied.
+// Reset test of the ramp sequencer: every output, and the latch of each of its two clock gates, must be known
+// from the first clock after reset is applied.
 
 `timescale 1ns / 1ps
 
@@ -23,7 +24,7 @@ module knitratio_sequencer_power_up #(
     logic rst_n, cmp;
     logic rst, ramp_en, sel, fault;
     logic applied = 1'b0;
-    logic [3:0] seen_unknown = '0;
+    logic [5:0] seen_unknown = '0;
 
     knitratio_sequencer #(
         .RAMPS(RAMPS),
@@ -81,7 +82,8 @@ module knitratio_sequencer_power_up #(
         #(2.0);
         if (applied) begin
             checked++;
-            seen_unknown |= {$isunknown(rst), $isunknown(ramp_en), $isunknown(sel), $isunknown(fault)};
+            seen_unknown |= {$isunknown(rst), $isunknown(ramp_en), $isunknown(sel), $isunknown(fault),
+                             $isunknown(dut.state_gate.int_fwire_int_GATE), $isunknown(dut.count_gate.int_fwire_int_GATE)};
             unknown_outputs = $countones(seen_unknown);
         end
     end

@@ -1,4 +1,6 @@
 // Self-checking testbench of the ramp sequencer against a cycle model, with comparator timing from a fixed seed.
+// The model counts clocks as a plain synchronous design would; the clock gating inside the sequencer must not
+// show at its outputs.
 
 `timescale 1ns / 1ps
 
@@ -10,6 +12,8 @@ module knitratio_sequencer_tb #(
     localparam int RESET_CYCLES = 4;
     localparam int TIMEOUT_CYCLES = 64;
     localparam int SYNC_STAGES = 2;
+    // A ramp that ends within this many periods of its release raises FAULT.
+    localparam int SHORT_PERIODS = 3;
     localparam real PERIOD = 125.0;
     localparam real FIRST_EDGE = PERIOD / 2;
     localparam real TIMEOUT_NS = TIMEOUT_CYCLES * PERIOD;
@@ -63,12 +67,14 @@ module knitratio_sequencer_tb #(
     // ramp node
     // The comparator trips a drawn time after each release of the DUT's rst and drops a few ns after rst
     // rises again, as the real node does. A trip drawn past the end of its ramp is dropped.
-    typedef enum {DRAWN, SHORTED, SLOW} node_t;
+    typedef enum {DRAWN, SHORTED, SLOW, EARLY} node_t;
     node_t node_mode = DRAWN;
     logic tripped = 1'b0;
     logic stuck = 1'b0;
     int releases = 0;
     int trip = 0;
+    // In EARLY, the ramps trip in the first, second, ... fifth period after release in turn.
+    int early_period = 0;
 
     assign cmp = tripped | stuck;
 
@@ -78,6 +84,10 @@ module knitratio_sequencer_tb #(
             return -1.0;
         if (node_mode == SLOW)
             return 0.75 * TIMEOUT_NS;
+        if (node_mode == EARLY) begin
+            early_period = early_period % 5 + 1;
+            return (early_period - 1) * PERIOD + uniform(GUARD + 3.0, PERIOD - GUARD - 3.0);
+        end
         pick = uniform(0.0, 1.0);
 
         // no trip
@@ -122,7 +132,9 @@ module knitratio_sequencer_tb #(
     logic sample_last, sample_before_last;
     logic expected_rst, expected_ramp_en, expected_sel, expected_fault;
 
-    int ramps_seen, toggles, timeouts, high_at_release, wait_timeouts, resets;
+    int ramps_seen, toggles, timeouts, high_at_release, short_ramps, wait_timeouts, resets;
+    // trips read in each of the first six periods after release, by the period in which the comparator rose
+    int trips_in_period [1:6];
 
     task automatic model_reset();
         state = WAIT;
@@ -174,11 +186,15 @@ module knitratio_sequencer_tb #(
 
             RAMP:
                 if (reading || count == TIMEOUT_CYCLES) begin
-                    // A reading this early was sampled at or before the release edge, so the comparator
-                    // was already high at release.
-                    expected_fault = !reading || count <= SYNC_STAGES;
+                    // A reading at count SYNC_STAGES or before was sampled at or before the release edge,
+                    // so the comparator was already high at release. One at count SYNC_STAGES + m first saw
+                    // a comparator that rose in the m-th period after release.
+                    expected_fault = !reading || count <= SYNC_STAGES + SHORT_PERIODS;
                     timeouts += !reading;
                     high_at_release += reading && count <= SYNC_STAGES;
+                    short_ramps += reading && count > SYNC_STAGES && count <= SYNC_STAGES + SHORT_PERIODS;
+                    if (reading && count > SYNC_STAGES && count <= SYNC_STAGES + 6)
+                        trips_in_period[count - SYNC_STAGES]++;
                     expected_rst = 1'b1;
                     expected_ramp_en = 1'b0;
                     state = RESET;
@@ -285,27 +301,47 @@ module knitratio_sequencer_tb #(
         begin_case("drawn_ramps");
         wait_clocks(RANDOM_CLOCKS);
 
-        begin_case("shorted_sensor");
+        // The comparator never rises, so in RAMP the sequencer's state clock runs on the divider's ticks alone
+        // and must still time each ramp out.
+        begin_case("never_rises_gated");
         node_mode = SHORTED;
         wait_clocks(3 * (TIMEOUT_CYCLES + RESET_CYCLES + 1));
         node_mode = DRAWN;
         wait_clocks(200);
 
-        begin_case("reset_mid_ramp");
+        // Each ramp trips in one of the first five periods after release, in turn: the first three raise
+        // FAULT, the fourth and fifth are timed.
+        begin_case("early_trips");
+        node_mode = EARLY;
+        wait_clocks(30 * (RESET_CYCLES + 10));
+        node_mode = DRAWN;
+        wait_clocks(200);
+
+        // RST_N falls 20 periods into a ramp, between two of the divider's ticks, while the state clock is
+        // gated off.
+        begin_case("reset_mid_gated_ramp");
         node_mode = SLOW;
         @(posedge expected_ramp_en);
         wait_clocks(20);
         node_mode = DRAWN;
-        pulse_reset(5);
+        off_edge();
+        if (dut.state_gate.int_fwire_int_GATE !== 1'b0) begin
+            failures++;
+            case_failures[cases-1]++;
+            $display("case %s: the state clock was not gated off when RST_N fell", case_names[cases-1]);
+        end
+        rst_n = 1'b0;
+        wait_clocks(5);
+        off_edge();
+        rst_n = 1'b1;
         wait_clocks(300);
 
         begin_case("high_through_reset");
         raise_during_reset(0);
         wait_clocks(200);
 
-        // The comparator rises while the node is still held, after the last sample that the RTL's check at
-        // release can see. The RTL ends these ramps on its first readings after release but raises no fault
-        // (listed miss).
+        // The comparator rises while the node is still held, two clocks and one clock before release, so
+        // that only the first readings after release see it.
         begin_case("high_two_clocks_before_release");
         raise_during_reset(RESET_CYCLES - 2);
         wait_clocks(100);
@@ -314,8 +350,7 @@ module knitratio_sequencer_tb #(
         raise_during_reset(RESET_CYCLES - 1);
         wait_clocks(100);
 
-        // The comparator is high out of reset and drops ten clocks later. The RTL's comparator synchroniser
-        // reads low while it is held in reset, so the RTL leaves WAIT at once (listed miss).
+        // The comparator is high out of reset and drops ten clocks later, so WAIT holds the node until then.
         begin_case("high_out_of_reset");
         off_edge();
         stuck = 1'b1;
@@ -329,7 +364,7 @@ module knitratio_sequencer_tb #(
         pulse_reset(3);
         wait_clocks(100);
 
-        // As above, but the comparator stays high past the timeout of WAIT (listed miss).
+        // As above, but the comparator stays high past the timeout of WAIT, which raises FAULT.
         begin_case("wait_timeout");
         off_edge();
         stuck = 1'b1;
@@ -347,10 +382,15 @@ module knitratio_sequencer_tb #(
         // results
         for (int index = 0; index < cases; index++)
             $display("case %s: %0d mismatches", case_names[index], case_failures[index]);
-        $display("coverage: %0d ramps, %0d sel toggles, %0d timeouts, %0d high at release, %0d wait timeouts, %0d resets",
-                 ramps_seen, toggles, timeouts, high_at_release, wait_timeouts, resets);
-        if (toggles < 4 || timeouts < 3 || high_at_release < 3 || wait_timeouts < 1 || resets < 5)
+        $display("coverage: %0d ramps, %0d sel toggles, %0d timeouts, %0d high at release, %0d short ramps, %0d wait timeouts, %0d resets",
+                 ramps_seen, toggles, timeouts, high_at_release, short_ramps, wait_timeouts, resets);
+        $display("coverage: trips read in periods 1 to 6 after release: %0d %0d %0d %0d %0d %0d", trips_in_period[1],
+                 trips_in_period[2], trips_in_period[3], trips_in_period[4], trips_in_period[5], trips_in_period[6]);
+        if (toggles < 4 || timeouts < 3 || high_at_release < 3 || short_ramps < 3 || wait_timeouts < 1 || resets < 5)
             $fatal(1, "the cases fell short of their coverage");
+        for (int period = 1; period <= 5; period++)
+            if (trips_in_period[period] < 3)
+                $fatal(1, "the cases fell short of their coverage: %0d trips in period %0d", trips_in_period[period], period);
         $display("failures = %0d (%0d clocks checked)", failures, clocks);
         $finish;
     end

@@ -1,0 +1,163 @@
+// Sequencer power, attempt 1 (signoff/attempts/sequencer_power.md): the plan's structure, kept as a record.
+// To rerun it, copy it over rtl/knitratio_sequencer.sv in a copy of the repository.
+
+// Ramp sequencer of the knitratio converter, clock-gated.
+// It holds the ramp node in reset for RESET_CYCLES clocks, releases a ramp on a rising clock edge and ends
+// it when the synchronised comparator output rises, or after TIMEOUT_CYCLES with FAULT raised. A ramp that
+// ends within three clock periods of its release (an open sensor pin, or a comparator already high) raises
+// FAULT too. After RAMPS ramps of one capacitor it selects the other. Out of the asynchronous reset it waits
+// in WAIT, with the ramp node held, until the comparator reads low.
+//
+// Only the comparator synchroniser, a 3-bit divider and two of the kit's latch clock gates run on the free
+// clock. The divider counts the periods since release (and through WAIT), and is cleared in RESET. The
+// state, the outputs and the reset count run on state_clk, which is open in WAIT and RESET, for the cycle
+// after the synchroniser reads a trip, and on each of the divider's ticks in RAMP, so that eight ticks make
+// the timeout. The ramp count and SEL run on count_clk, open once a ramp, at its end. The periods since
+// release are {ticks, divider} at every edge that state_clk passes, which is what a plain cycle counter
+// would hold there.
+
+`timescale 1ns / 1ps
+
+module knitratio_sequencer #(
+    parameter int RAMPS = 64,
+    parameter int RESET_CYCLES = 4,
+    parameter int TIMEOUT_CYCLES = 64
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic cmp,
+    output logic rst,
+    output logic ramp_en,
+    output logic sel,
+    output logic fault
+);
+
+    localparam int DIVIDER_BITS = 3;
+    localparam int DIVIDE = 2 ** DIVIDER_BITS;
+    localparam int TICKS = TIMEOUT_CYCLES / DIVIDE;
+    localparam int TICK_BITS = 3;
+    localparam int RAMP_BITS = $clog2(RAMPS);
+    // A trip first read at a count below this was sampled within three periods of the release edge: the
+    // comparator reads through two flip-flops, and the state reads the second one's output.
+    localparam int SHORT_COUNT = 5;
+
+    // The divider makes the timeout in whole ticks, and one 3-bit count serves both the ticks and RESET.
+    if (TIMEOUT_CYCLES % DIVIDE != 0 || TICKS > 2 ** TICK_BITS || RESET_CYCLES > 2 ** TICK_BITS
+            || RESET_CYCLES < 1 || RAMPS < 2 || 2 ** RAMP_BITS != RAMPS)
+        $error("knitratio_sequencer: unsupported RAMPS, RESET_CYCLES or TIMEOUT_CYCLES");
+
+    // The state is WAIT (waiting), RESET (neither) or RAMP (ramp_en). RST is the inverse of RAMP_EN.
+    logic waiting;
+    logic [TICK_BITS-1:0] ticks;
+    logic [DIVIDER_BITS-1:0] divider;
+    logic [RAMP_BITS-1:0] ramps;
+    logic reset_meta, reset_sync;
+    logic cmp_meta, cmp_sync;
+    logic state_clk, count_clk;
+
+    wire in_reset = !waiting && !ramp_en;
+    wire tick = divider == DIVIDER_BITS'(DIVIDE - 1);
+    wire timeout = tick && ticks == TICK_BITS'(TICKS - 1);
+    wire ramp_end = ramp_en && !waiting && (cmp_sync || timeout);
+    wire early = ticks == '0 && divider < DIVIDER_BITS'(SHORT_COUNT);
+
+    assign rst = !ramp_en;
+
+    // free clock: comparator synchroniser
+    // It has no reset and samples through the system's reset, so WAIT reads the comparator as it is
+    // from its first cycle. A cleared synchroniser read low and let the first ramp start on a high CMP.
+    always_ff @(posedge clk) begin
+        cmp_meta <= cmp;
+        cmp_sync <= cmp_meta;
+    end
+
+    // free clock: periods since release, or since the system's reset in WAIT
+    always_ff @(posedge clk or negedge reset_sync) begin
+        if (!reset_sync)
+            divider <= '0;
+        else if (in_reset)
+            divider <= '0;
+        else
+            divider <= divider + 1'b1;
+    end
+
+    // clock gates
+    // Each latch takes its enable while clk is low, so an enable that the edge before set passes the next
+    // edge whole. While reset holds the state in WAIT, state_clk is open.
+    sg13g2_lgcp_1 state_gate (
+        .CLK(clk),
+        .GATE(!ramp_en || cmp_sync || tick),
+        .GCLK(state_clk)
+    );
+
+    sg13g2_lgcp_1 count_gate (
+        .CLK(clk),
+        .GATE(ramp_end),
+        .GCLK(count_clk)
+    );
+
+    // reset release synchroniser
+    // It runs on state_clk, which is open for as long as the state is held in WAIT by this reset, and needs
+    // no clock once it has released.
+    always_ff @(posedge state_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
+        end
+    end
+
+    // sequence
+    always_ff @(posedge state_clk or negedge reset_sync) begin
+        if (!reset_sync) begin
+            waiting <= 1'b1;
+            ramp_en <= 1'b0;
+            ticks <= '0;
+            fault <= 1'b0;
+        end else if (waiting) begin
+            // WAIT, clocked every period
+            ramp_en <= 1'b0;
+            if (tick)
+                ticks <= ticks + 1'b1;
+            if (!cmp_sync || timeout) begin
+                fault <= cmp_sync;
+                waiting <= 1'b0;
+                ticks <= '0;
+            end
+        end else if (in_reset) begin
+            // RESET, clocked every period; ticks counts its cycles
+            ticks <= ticks + 1'b1;
+            if (ticks == TICK_BITS'(RESET_CYCLES - 1)) begin
+                ramp_en <= 1'b1;
+                ticks <= '0;
+                fault <= 1'b0;
+            end
+        end else begin
+            // RAMP, clocked at each tick and at the cycle after a trip
+            if (tick)
+                ticks <= ticks + 1'b1;
+            if (cmp_sync || timeout) begin
+                // The first two readings were sampled at or before the release edge, so the comparator was
+                // high at release; the next three see a ramp that ended within three periods.
+                fault <= !cmp_sync || early;
+                ramp_en <= 1'b0;
+                ticks <= '0;
+            end
+        end
+    end
+
+    // ramp count, clocked once a ramp at its end
+    always_ff @(posedge count_clk or negedge reset_sync) begin
+        if (!reset_sync) begin
+            ramps <= '0;
+            sel <= 1'b0;
+        end else begin
+            ramps <= ramps + 1'b1;
+            if (ramps == RAMP_BITS'(RAMPS - 1))
+                sel <= !sel;
+        end
+    end
+
+endmodule

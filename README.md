@@ -27,7 +27,10 @@ output.
 The sequencer holds the ramp node at ground for four 8 MHz cycles, releases a ramp on a clock edge and ends it
 when the comparator output, read through two flip-flops, rises. After four ramps on one capacitor (64 in the
 product) it selects the other. A ramp that has not ended after 64 cycles (8 us) raises FAULT and the sequence
-goes on, so a shorted sensor never stops the reference ramps.
+goes on, so a shorted sensor never stops the reference ramps. A ramp that ends within three periods of its
+release raises FAULT too, so an open SENS pin (whose ramps last 0.12 us) reads as a fault and not as a pressure.
+The sequencer is clock-gated: only the comparator synchroniser, a 3-bit divider and two of the kit's latch clock
+gates run on the free clock.
 
 ## Running it
 
@@ -43,9 +46,9 @@ by the project:
 |---|---|
 | `signoff` | the project's sign-off command; `signoff run signoff/knitratio.toml` judges every locked row |
 | ngspice 45 with XSPICE d_cosim and ivlng | every bench |
-| Icarus Verilog 13 | the sequencer, through d_cosim |
+| Icarus Verilog 13 | the sequencer, through d_cosim, its benches, and its routed netlist for the power |
 | KLayout, Magic and netgen | DRC, extraction and LVS of the drawn cells, run by `signoff` |
-| IHP SG13G2 in `$PDK_ROOT` | device models (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP) and the standard cell sg13g2_buf_1 |
+| IHP SG13G2 in `$PDK_ROOT` | device models (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP), the standard cell sg13g2_buf_1, and the standard cells' Verilog models for the sequencer's clock gates |
 | the stock OpenROAD flow at `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | the sequencer from RTL to a routed block (flow/run.sh) |
 | Python 3.11 with numpy, scipy, pytest and gdstk | the ramp-time extractor, the model, the loop-gain reader, the layout script, the gm/ID tables and the tests |
 
@@ -118,19 +121,48 @@ temperature. `make datasheet-plots` draws the datasheet's plots from those runs 
 
 ## Sequencer and flow
 
+The sequencer (rtl/knitratio_sequencer.sv) is clock-gated. The comparator synchroniser (two flip-flops), a
+3-bit divider and two sg13g2_lgcp_1 run on the free 8 MHz clock. The divider counts, in Gray code, the periods
+since the state last changed: it is cleared at each release, at each ramp's end and when WAIT ends, so it also
+counts the four reset cycles. The state, RAMP_EN (RST is its inverse) and FAULT run on a gated clock that is
+open in WAIT, at the release edge, for the cycle after the synchroniser reads a trip, and on each of the
+divider's ticks in RAMP, so that eight ticks make the 64-cycle timeout. The ramp count and SEL run on a second
+gate, open once a ramp at its end. At a trip, the ticks and the divider together give the periods since release:
+a first reading at a count below 5 was sampled within three periods of the release edge (or at it, for a
+comparator already high) and raises FAULT. The outputs are those of a plain synchronous sequencer at every
+clock, which the cycle model checks. The RTL instantiates the kit's gate, so every Icarus run of it compiles
+the kit's cell models ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog).
+
 The sequencer's testbench (rtl/bench/knitratio_sequencer_tb.sv) holds a cycle model that predicts every output
 at every clock. It runs for 64 and for 4 ramps a capacitor, with comparator timing drawn from a fixed seed, a
-comparator that never rises, one already high at release, one high out of reset, and RST_N asserted in the
-middle of a ramp. The reset test (rtl/bench/knitratio_sequencer_reset_tb.sv) counts outputs that stay unknown
-after reset. `python3 -m knitratio.sequencer` (bench sequencer, `make sequencer`) runs both and prints
-failures and unknown_outputs.
+comparator that never rises while the clock is gated (every ramp times out on the ticks alone), trips in each
+of the first five periods after release in turn (FAULT in the first three), one already high at release, one
+high out of reset, and RST_N asserted 20 periods into a ramp, between two ticks, with the state clock gated off.
+The reset test (rtl/bench/knitratio_sequencer_reset_tb.sv) counts outputs that stay unknown after reset, with
+the latch of each clock gate among them. `python3 -m knitratio.sequencer` (bench sequencer, `make sequencer`)
+runs both and prints failures and unknown_outputs.
 
 flow/run.sh takes the product sequencer (64 ramps) through the stock OpenROAD flow for ihp-sg13g2 at 8 MHz,
 with the slow and fast corners and a 5% derate (flow/config.mk, flow/constraint.sdc), and reads the route
 violations and the worst slacks from the flow's own reports (bench flow, `make flow`, about a minute on two
-threads). The sequencer has 124 cells on a 112 x 112 um die. It also prints the power at 1.2 V and 25 C from
-the kit's typical library, 21.2 uW (17.7 uA), which is far over the 2 uA that the supply budget gives the
-logic (signoff/pending).
+threads). The routed sequencer has 108 cells (20 flip-flops, two clock gates and eight hold buffers among them) on a 104 x 104 um die. CTS
+builds a tree of sg13g2_buf_1 on the free clock alone, and each gate drives its own flip-flops.
+
+Its power comes from a simulated frame (knitratio/gatelevel.py). OpenSTA writes the routed netlist's SDF at
+the typical corner, and Icarus runs one product frame at 5 pF (rtl/bench/knitratio_sequencer_frame_tb.sv: 64
+sensor ramps of 1.6084 us and 64 reference ramps of 3.6226 us, the convert bench's ramp times at tt, with its
+clock and power-on reset) on the RTL and on the routed netlist with the kit's cell models and that SDF. The two
+runs' outputs must agree before every rising edge (3471 clocks). The gate-level run's VCD, which spans the frame
+from its first release to the next frame's (432 us), goes into OpenSTA with the kit's typical library, the
+flow's parasitics and the bench's 2 ns clock edges (flow/power.tcl), and every pin of the netlist must take its
+activity from it. A missing SDF or VCD, a report without that activity, or outputs that differ fail the bench.
+The figure, flow.power_typ_uw, is 5.52 uW (4.60 uA at 1.2 V) in `make flow`, against the 3.0 uW that the
+supply budget gives the logic (the project's row sequencer_power, open in signoff/pending). Three attempts took
+it from 9.52 uW (the plan's structure with the stock clock tree) to 5.52 uW (signoff/attempts/sequencer_power.md).
+The five flip-flops and two gates on the free clock alone take 3.11 uW of the report. OpenSTA also adds the
+typical Liberty's unconditional clock-pin group of each flip-flop on top of its state-dependent ones: a quiet
+flip-flop costs 0.45 uW in the report and 0.155 uW on the kit's transistor netlist, and without those groups the
+report gives 3.79 uW, which misses the budget as well.
 
 ## Results
 
@@ -153,7 +185,8 @@ their schematics with estimated wire loads, and the sequencer runs in Icarus thr
 | resolution over a 64-ramp frame (model.resolution_pct), an estimate from .noise | stretch 0.05 % rms | 0.0437 | 0.0442 | 0.0442 | stretch met |
 | sequencer against its cycle model (sequencer.failures) | 0 | 0 | | | met, RTL in Icarus |
 | sequencer outputs unknown after reset (sequencer.unknown_outputs) | 0 | 0 | | | met |
-| sequencer routed at 8 MHz (flow.route_violations, setup_slack_ns, hold_slack_ns) | 0, 0 ns, 0 ns | 0, 9.64, 0.120 | | | met, slow and fast corners with a 5% derate |
+| sequencer routed at 8 MHz (flow.route_violations, setup_slack_ns, hold_slack_ns) | 0, 0 ns, 0 ns | 0, 9.68, 0.106 | | | met, slow and fast corners with a 5% derate |
+| sequencer power at 1.2 V and 25 C with a simulated frame's activity (flow.power_typ_uw), the project's own row | 3.0 uW | 5.52 | | | missed, open in signoff/pending |
 
 Two rows of our own hold the model's records: the comparator delay at the 2 pF slope as the model takes it
 (model.delay_ns, at most the error budget's 20 ns: 14.4, 16.9 and 12.5 ns) and the model's nonlinearity over 64
@@ -200,10 +233,12 @@ temperature extremes), and `make datasheet-plots` prints them with the runs that
 The model's shift and drift stay within 0.03% of the transistor runs' figures in the table of results.
 
 The mismatch, trim-code and crossing runs were made on the same analog netlists before the sequencer's
-synchroniser lost its reset and the high-at-release check took in the first two readings (doc/design_notes.rst).
-Those changes touch only the first release after a reset and a comparator already high at release, and no
-frame that these runs measure contains either, and CI's convert, linearity, supply, temperature and startup figures came out unchanged.
-They were not rerun.
+synchroniser lost its reset and the high-at-release check took in the first two readings, and before the
+sequencer was clock-gated and gained the three-period fault (doc/design_notes.rst). The first changes touch only
+the first release after a reset and a comparator already high at release, the clock gating leaves every output
+at every clock as it was (the sequencer bench's cycle model holds both), and the three-period fault touches only
+ramps of under four periods. No frame that these runs measure contains any of those, and CI's convert,
+linearity, supply, temperature and startup figures came out unchanged. They were not rerun.
 
 The mismatch case at the corners' extremes is where the select gates' leak and its mismatch show (largest at ff
 and 70 C). The trim runs show that code 0, with every trim group off and floating, now drifts no more than the
@@ -253,9 +288,15 @@ A shorted sensor (leak=1) and an open SENS pin (series=1T) are cases of the conv
 each run for 70 us. With the sensor shorted, every sensor ramp times out and raises FAULT, the sequence goes on,
 and the reference ramps keep their 3.6226 us. The extractor reports 5 faulted sensor ramps and 4 timed reference
 ramps and prints no ratio, so every row on that run is left without a figure. With the pin open, the sensor ramps
-charge only the pad and the ramp node (0.1153 us), none is faulted, and the ratio is 0.0318. Those 115 ns ramps
-end before the master current has settled from the previous trip, and FB averages 0.10% lower over them than
-over the reference ramps.
+charge only the pad and the ramp node and end on the comparator within 115 ns, under one period, so each raises
+FAULT: the extractor reports 16 faulted sensor ramps, 12 timed reference ramps of 3.6226 us, and no ratio. Before
+the three-period fault those ramps read as a legal ratio of 0.0318. Both runs are of the clock-gated sequencer.
+
+The convert bench's expected ratio takes the sensor's capacitance from the run itself: the deck writes csensor
+as the run sets it into csensor.txt, which the extractor reads. A convert run at tt with `--at csensor=2p` gives
+a ratio of 0.19712 and a ratio error of 3.05 % against (2 pF + 0.3 pF) / Cref: the ramp node's own 41 fF and the
+comparator delay weigh more at 2 pF, and the model, which the model bench checks at 2 pF, holds both. Read
+against 5 pF, as the post step did before, the same run would print -55 %.
 
 ### Simulation time
 
@@ -277,11 +318,11 @@ bench takes about 4 CPU minutes a corner, half of it the two transistor frames, 
 | folder | contents |
 |---|---|
 | analog/ | one leaf block a file (bias_loop, mirror, comparator, switches, ref_array), knitratio.sp that wires them, and gmid/ with the generated gm/ID tables |
-| rtl/ | knitratio_sequencer.sv, knitratio_cosim.sv (its d_cosim wrapper with four ramps a capacitor) and bench/ with the sequencer's testbench and reset test |
-| flow/ | the stock flow's configuration, SDC and hooks for the sequencer, run.sh and the power script |
+| rtl/ | knitratio_sequencer.sv, knitratio_cosim.sv (its d_cosim wrapper with four ramps a capacitor) and bench/ with the sequencer's testbench, reset test and the product frame for its power |
+| flow/ | the stock flow's configuration, SDC and hooks for the sequencer, run.sh, and the SDF and power scripts of OpenSTA |
 | benches/ | the ngspice decks, the sensor model, the converter's bench harness (converter.sp) and model/ with the model's block decks |
 | layout/ | draw.py, the gdstk script of the drawn comparator, mirror and switches |
-| knitratio/ | the ramp-time extractor (ramps.py), the model (model.py) and its bench (model_bench.py, blocks.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the sequencer's bench runner (sequencer.py), the flow's report reader (flow.py), the check of the comparator's load coupling (coupling.py), the gm/ID table generator (gmid.py) |
+| knitratio/ | the ramp-time extractor (ramps.py), the model (model.py) and its bench (model_bench.py, blocks.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the sequencer's bench runner (sequencer.py), the gate-level frame and its power report (gatelevel.py), the flow's report reader (flow.py), the check of the comparator's load coupling (coupling.py), the gm/ID table generator (gmid.py) |
 | signoff/ | knitratio.toml, the locked knitratio.limits.toml, one configuration a drawn cell, crossings/ for the runs outside CI, the open items and the records of design attempts |
 | tests/ | pytest; tests/synthetic.py writes the waveforms with known ramp times that the extractor is tested on, cases/ holds the hand-written report excerpts of the flow tests, and faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst (the review table), design_notes.rst (failures met, with cause and fix), the plots and their scripts (plots.py, layout_png.py) |
