@@ -188,6 +188,10 @@ their schematics with estimated wire loads, and the sequencer runs in Icarus thr
 | sequencer routed at 8 MHz (flow.route_violations, setup_slack_ns, hold_slack_ns) | 0, 0 ns, 0 ns | 0, 9.68, 0.106 | | | met, slow and fast corners with a 5% derate |
 | sequencer power at 1.2 V and 25 C with a simulated frame's activity (flow.power_typ_uw), the project's own row | 3.0 uW | 5.52 | | | missed, open in signoff/pending |
 
+Beside the analog core's 9.87 uA (convert.idd_ua, transistors), the sequencer draws 4.60 uA at 1.2 V in the flow's
+report (flow.power_typ_uw / 1.2 V), so the IP as these two figures add up draws 14.5 uA, over the
+specification's 12 uA, whose row holds the analog core alone. No run yet draws both from one supply.
+
 Two rows of our own hold the model's records: the comparator delay at the 2 pF slope as the model takes it
 (model.delay_ns, at most the error budget's 20 ns: 14.4, 16.9 and 12.5 ns) and the model's nonlinearity over 64
 sensors from 2 to 12 pF (model.inl_pct_fs, at most the specification's 0.3% FS: 0.018, 0.010 and 0.038). The
@@ -305,12 +309,12 @@ extracted) took 69.4 s of user CPU at tt and 68.8 s at ss_cold on one thread of 
 (`/usr/bin/time signoff sim signoff/knitratio.toml convert --corner C --samples 0 -j 1`, both at once on an
 otherwise idle machine).
 
-The whole of CI (.ci/run on a clean clone of commit c354afe, with an empty HOME and CI=true, on 8 cores) took
-1620 s, of which the four sign-off runs took 1591 s with 120.1 min of user and 2.5 min of system CPU time in
-their processes. The whole run used 120.7 min of user and 2.5 min of system time (bash's `time` around
-.ci/run), so on a machine with 2 cores the same CI needs about 62 min. Most of it is the mismatch rows' 30
+The whole of CI (.ci/run on a clean clone of commit f1dd671, with an empty HOME and CI=true, on 8 cores) took
+1473 s, of which the four sign-off runs took 1438 s with 109.9 min of user and 2.2 min of system CPU time in
+their processes. The whole run used 110.6 min of user and 2.3 min of system time (bash's `time` around
+.ci/run), so on a machine with 2 cores the same CI needs about 56 min. Most of it is the mismatch rows' 30
 convert runs, the linearity, supply, temperature, startup and model benches at three corners, and the planted
-faults (431 s, most of it the model bench rerun at three corners with the comparator-bias fault). The model
+faults (373 s, most of it the model bench rerun at three corners with the comparator-bias fault). The model
 bench takes about 4 CPU minutes a corner, half of it the two transistor frames, and the flow about a minute.
 
 ## Files
