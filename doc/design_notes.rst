@@ -147,6 +147,14 @@ Clock tree on a gated sequencer
    sequencer to 5.52 uW; the flow's hold repair covers the gate's delay. Leaving the free clock without a
    tree cost more (5.98 uW), because its flip-flops then see the bench's 2 ns edges.
 
+High at release from the first readings alone
+   The earlier sequencer also kept the synchroniser's reading at the release edge, which is CMP two periods
+   before release, and faulted the ramp if it was high, even when the comparator had fallen again by the
+   release and the ramp then ran and tripped normally. The clock-gated sequencer has no such register: a
+   comparator counts as high at release when the first two readings after release see it, and a ramp that
+   starts from a held node and trips later is timed. The cycle model never had that register, so the
+   sequencer bench did not cover the difference; it touches no frame that a bench measures.
+
 Reset count on the state clock
    The plan ran the reset count on the state clock, which kept that clock open for all four reset cycles of
    every ramp, about a quarter of the periods. The divider now counts the reset too (it is cleared whenever
@@ -175,7 +183,8 @@ Flip-flops' clock pins in the power report
 
 Sensor of the convert bench's expected ratio
    The convert bench's post step passed --sensor-pf 5 whatever the run's csensor was, so a run at 2 pF
-   printed -55 % for a converter within 0.03 % FS of its line. The deck now writes the sensor's capacitance
+   would print -55 % (the ratio of a convert run at tt and 2 pF against 5.3 pF over Cref) for a converter
+   within 0.03 % FS of its line. The deck now writes the sensor's capacitance
    as the run sets it (csensor.txt), and the extractor reads it.
 
 Icarus runs once in a process

@@ -239,9 +239,10 @@ The model's shift and drift stay within 0.03% of the transistor runs' figures in
 The mismatch, trim-code and crossing runs were made on the same analog netlists before the sequencer's
 synchroniser lost its reset and the high-at-release check took in the first two readings, and before the
 sequencer was clock-gated and gained the three-period fault (doc/design_notes.rst). The first changes touch only
-the first release after a reset and a comparator already high at release, the clock gating leaves every output
-at every clock as it was (the sequencer bench's cycle model holds both), and the three-period fault touches only
-ramps of under four periods. No frame that these runs measure contains any of those, and CI's convert,
+the first release after a reset and a comparator already high at release. The clock-gated sequencer meets the
+same cycle model as the earlier one, apart from the three-period fault, which touches only ramps of under four
+periods, and from a comparator high two periods before release and low at it, which the earlier sequencer
+faulted (doc/design_notes.rst). No frame that these runs measure contains any of those, and CI's convert,
 linearity, supply, temperature and startup figures came out unchanged. They were not rerun.
 
 The mismatch case at the corners' extremes is where the select gates' leak and its mismatch show (largest at ff

@@ -40,14 +40,15 @@ the registers' and adds delay buffers and dummy loads to balance the gated sinks
 | logic, port buffers, ties | 0.57 |
 | clock gates | 0.38 |
 
-The state clock ran through all four reset cycles of every ramp, so it was open in about a quarter of the
-frame's periods.
+The state clock ran through all four reset cycles of every ramp: it passed 896 of the frame's 3456 clock
+edges (26 %), counted on the gate's output in the gate-level VCD.
 
 ## Attempt 2: the reset on the divider, in Gray code
 
 The divider is cleared whenever the state changes (at each release, at each ramp's end and when WAIT ends),
-so it also counts the reset, and the state clock opens in RESET only at the release edge. The state clock is
-then open in about a seventh of the periods. The divider counts in Gray code, so one of its three flip-flops
+so it also counts the reset, and the state clock opens in RESET only at the release edge. The state clock then
+passes 512 of the frame's 3456 edges (15 %), and the ramp count's gate 128, one a ramp, in the VCD of attempt
+3, whose RTL this is. The divider counts in Gray code, so one of its three flip-flops
 toggles a period in place of 1.75. This is the RTL in rtl/knitratio_sequencer.sv. With the stock tree:
 clock tree 2.79, divider 1.80, synchroniser 0.92, gated flip-flops and ramp count 0.83, logic 0.61 and clock
 gates 0.38 uW.
@@ -75,10 +76,10 @@ Other trees were tried on the same RTL and not kept, each a full flow run outsid
 |---|---|
 | sg13g2_buf_1 on all three clocks, with sink clustering | 6.48 |
 | sg13g2_buf_1 on all three clocks, without clustering | 5.89 |
-| no tree at all: the flip-flops see the bench's 2 ns edges, and a quiet one costs 0.65 uW against 0.45 | 5.98 |
+| no tree on the free clock or the state clock (the ramp count's kept): the free clock's flip-flops see the bench's 2 ns edges, and a quiet one costs 0.65 uW against 0.45 | 5.98 |
 | attempt 3 with sink clustering | 5.52 |
 | attempt 3 with PLACE_DENSITY 0.9 | 5.65 |
-| a root buffer written into the RTL: the flow's buffer removal took it out, which left no tree | 5.98 |
+| a root buffer written into the RTL, with the tree as in the row above: the buffer is not in the routed netlist | 6.03 |
 
 ## Why 3.0 is out of reach here
 
