@@ -35,3 +35,9 @@ set_output_delay {*}$outside -min 0 [get_ports {rst ramp_en sel fault}]
 set_input_delay -clock clk 0 [get_ports {cmp rst_n}]
 set_max_delay 10 -ignore_clock_latency -from [get_ports {cmp rst_n}]
 set_false_path -hold -from [get_ports {cmp rst_n}]
+
+# frame length
+# FRAME is a static setting that the sequencer takes on the count clock as a frame begins. Its paths are
+# timed against clk for setup and have no hold check, because a static pin has no edge to hold against.
+set_input_delay -clock clk 0 [get_ports {frame[*]}]
+set_false_path -hold -from [get_ports {frame[*]}]

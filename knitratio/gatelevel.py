@@ -21,6 +21,11 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "knitratio_sequencer"
 PLATFORM = "ihp-sg13g2"
 BENCH = "knitratio_sequencer_frame_tb"
+LIBERTY = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
 RAMPS_A_FRAME = 128
 # Each step ends itself in seconds; this is only a guard.
 SECONDS = 600
@@ -64,11 +69,41 @@ def for_icarus(text):
     conditional IOPATH entries are left out, which is how Icarus would treat them: each arc keeps its
     unconditional delay.
     """
-    text = re.sub(r"^ \((VOLTAGE|TEMPERATURE) ([\d.]+)::([\d.]+)\)$", r" (\1 \2:\2:\3)", text, flags=re.M)
+    text = re.sub(r"^ \((VOLTAGE|TEMPERATURE) (-?[\d.]+)::(-?[\d.]+)\)$", r" (\1 \2:\2:\3)", text, flags=re.M)
     text, dropped = re.subn(r"^ *\(COND [^\n]*\n *\(IOPATH [^\n]*\)\)\n", "", text, flags=re.M)
     if "(COND" in text:
         raise GateLevelError("the SDF holds a COND entry of a form that is not read here")
     return text
+
+
+def results_of(work):
+    """The folder of a flow run's routed netlist and parasitics."""
+    return Path(work).resolve() / "results" / PLATFORM / DESIGN / "base"
+
+
+def platform_lib():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise GateLevelError("FLOW_HOME is not set")
+    return Path(flow_home) / "platforms" / PLATFORM / "lib"
+
+
+def write_sdf(results, folder, corner):
+    """The routed netlist's SDF at one corner of the kit's library, as Icarus reads it."""
+    sdf = Path(folder).resolve() / f"sequencer_{corner}.sdf"
+    sdf.unlink(missing_ok=True)
+    env = dict(os.environ, PLATFORM_LIB=str(platform_lib()), LIBERTY=LIBERTY[corner], RESULTS=str(results),
+               SDF=str(sdf))
+    run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sdf.tcl")], Path(folder) / f"sdf_{corner}.log", folder, env)
+    if not sdf.is_file():
+        raise GateLevelError(f"OpenSTA wrote no SDF at the {corner} corner")
+    sdf.write_text(for_icarus(sdf.read_text()))
+    return sdf
+
+
+def gate_level(results, sdf):
+    """Sources and Icarus options of a run on the routed netlist with one SDF."""
+    return [results / "6_final.v"], ["-gspecify", "-ginterconnect", "-DGATE_LEVEL", f'-DSDF="{sdf}"']
 
 
 def unexpected(text):
@@ -115,31 +150,21 @@ def main(argv=None):
     parser.add_argument("work", help="the flow run's WORK_HOME")
     args = parser.parse_args(argv)
     work = Path(args.work).resolve()
-    results = work / "results" / PLATFORM / DESIGN / "base"
+    results = results_of(work)
     folder = work / "power"
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*"):
         stale.unlink()
-    flow_home = os.environ.get("FLOW_HOME")
-    env = dict(os.environ, PLATFORM_LIB=f"{flow_home}/platforms/{PLATFORM}/lib", RESULTS=str(results),
-               SDF=str(folder / "sequencer.sdf"), VCD=str(folder / "frame.vcd"), VCD_SCOPE=f"{BENCH}/dut")
     try:
-        if not flow_home:
-            raise GateLevelError("FLOW_HOME is not set")
+        env = dict(os.environ, PLATFORM_LIB=str(platform_lib()), RESULTS=str(results),
+                   VCD=str(folder / "frame.vcd"), VCD_SCOPE=f"{BENCH}/dut")
         for path in (results / "6_final.v", results / "6_final.spef", *CELL_VERILOG):
             if not path.is_file():
                 raise GateLevelError(f"{path}: missing")
 
-        run(["sta", "-no_init", "-exit", str(ROOT / "flow" / "sdf.tcl")], folder / "sdf.log", folder, env)
-        sdf = folder / "sequencer.sdf"
-        if not sdf.is_file():
-            raise GateLevelError("OpenSTA wrote no SDF")
-        sdf.write_text(for_icarus(sdf.read_text()))
-
+        sdf = write_sdf(results, folder, "typical")
         rtl, length, start = simulate(folder, "rtl", [ROOT / "rtl" / f"{DESIGN}.sv"])
-        gate, gate_length, gate_start = simulate(folder, "gate", [results / "6_final.v"],
-                                                 ["-gspecify", "-ginterconnect", "-DGATE_LEVEL",
-                                                  '-DSDF="sequencer.sdf"'])
+        gate, gate_length, gate_start = simulate(folder, "gate", *gate_level(results, sdf))
         if (difference := compare(rtl, gate)) is not None:
             raise GateLevelError(f"the routed netlist's outputs differ from the RTL's: '{difference[1]}' against '{difference[0]}'")
         # The netlist's releases come its output delay after the RTL's, a few ns, and the frames last as long.

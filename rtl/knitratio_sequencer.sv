@@ -1,29 +1,19 @@
-// Ramp sequencer of the knitratio converter, clock-gated.
-// It holds the ramp node in reset for RESET_CYCLES clocks, releases a ramp on a rising clock edge and ends
-// it when the synchronised comparator output rises, or after TIMEOUT_CYCLES with FAULT raised. A ramp that
-// ends within three clock periods of its release (an open sensor pin, or a comparator already high) raises
-// FAULT too. After RAMPS ramps of one capacitor it selects the other. Out of the asynchronous reset it waits
-// in WAIT, with the ramp node held, until the comparator reads low.
-//
-// Only the comparator synchroniser, a 3-bit divider and two of the kit's latch clock gates run on the free
-// clock. The divider counts the periods since the state last changed: it is cleared at each release, at
-// each ramp's end and when WAIT ends, so it also counts the reset. It counts in Gray code, so that one of
-// its flip-flops toggles a period. The state and the outputs run on state_clk, which is open in WAIT, at
-// the release edge, for the cycle after the synchroniser reads a trip, and on each of the divider's ticks
-// in RAMP, so that eight ticks make the timeout. The ramp count and SEL run on count_clk, open once a ramp,
-// at its end. The periods since release are {ticks, divider} at every edge that state_clk passes, which is
-// what a plain cycle counter would hold there.
+// The clock-gated ramp sequencer of knitratio holds the ramp node for RESET_CYCLES clocks, releases a ramp and
+// ends it when the synchronised comparator rises. A ramp that times out, or ends within three periods of its
+// release, raises FAULT. A frame is N sensor ramps (SEL low) and N reference ramps, with N taken from FRAME as
+// the frame begins. Only the comparator synchroniser, a 3-bit divider and two of the kit's latch clock gates run
+// on the free clock, so every simulation needs the kit's cell models (sg13g2_lgcp_1).
 
 `timescale 1ns / 1ps
 
 module knitratio_sequencer #(
-    parameter int RAMPS = 64,
     parameter int RESET_CYCLES = 4,
     parameter int TIMEOUT_CYCLES = 64
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic cmp,
+    input  logic [1:0] frame,
     output logic rst,
     output logic ramp_en,
     output logic sel,
@@ -34,21 +24,22 @@ module knitratio_sequencer #(
     localparam int DIVIDE = 2 ** DIVIDER_BITS;
     localparam int TICKS = TIMEOUT_CYCLES / DIVIDE;
     localparam int TICK_BITS = 3;
-    localparam int RAMP_BITS = $clog2(RAMPS);
+    localparam int RAMP_BITS = 8;
     // A trip first read at a count below this was sampled within three periods of the release edge: the
     // comparator reads through two flip-flops, and the state reads the second one's output.
     localparam int SHORT_COUNT = 5;
 
-    // The divider makes the timeout in whole ticks and counts RESET.
-    if (TIMEOUT_CYCLES % DIVIDE != 0 || TICKS > 2 ** TICK_BITS || RESET_CYCLES > DIVIDE
-            || RESET_CYCLES < 1 || RAMPS < 2 || 2 ** RAMP_BITS != RAMPS)
-        $error("knitratio_sequencer: unsupported RAMPS, RESET_CYCLES or TIMEOUT_CYCLES");
+    // The divider makes the timeout in whole ticks and counts RESET, which must outlast the edge that moves SEL.
+    if (TIMEOUT_CYCLES % DIVIDE != 0 || TICKS > 2 ** TICK_BITS || RESET_CYCLES > DIVIDE || RESET_CYCLES < 2)
+        $error("knitratio_sequencer: unsupported RESET_CYCLES or TIMEOUT_CYCLES");
 
     // The state is WAIT (waiting), RESET (neither) or RAMP (ramp_en). RST is the inverse of RAMP_EN.
     logic waiting;
     logic [TICK_BITS-1:0] ticks;
     logic [DIVIDER_BITS-1:0] divider;
     logic [RAMP_BITS-1:0] ramps;
+    logic [1:0] length;
+    logic swap;
     logic reset_meta, reset_sync;
     logic cmp_meta, cmp_sync;
     logic state_clk, count_clk;
@@ -76,6 +67,16 @@ module knitratio_sequencer #(
         return binary;
     endfunction
 
+    // ramps a frame part: 64, 16, 256 or 4
+    function automatic logic [RAMP_BITS-1:0] last_ramp(logic [1:0] setting);
+        case (setting)
+            2'b00: return RAMP_BITS'(63);
+            2'b01: return RAMP_BITS'(15);
+            2'b10: return RAMP_BITS'(255);
+            default: return RAMP_BITS'(3);
+        endcase
+    endfunction
+
     // free clock: comparator synchroniser
     // It has no reset and samples through the system's reset, so WAIT reads the comparator as it is
     // from its first cycle. A cleared synchroniser read low and let the first ramp start on a high CMP.
@@ -85,6 +86,8 @@ module knitratio_sequencer #(
     end
 
     // free clock: periods since the state last changed, in Gray code
+    // It is cleared at each release, at each ramp's end and when WAIT ends, so it also counts the reset. Gray
+    // code toggles one flip-flop a period.
     always_ff @(posedge clk or negedge reset_sync) begin
         if (!reset_sync)
             divider <= '0;
@@ -96,7 +99,10 @@ module knitratio_sequencer #(
 
     // clock gates
     // Each latch takes its enable while clk is low, so an enable that the edge before set passes the next
-    // edge whole. While reset holds the state in WAIT, state_clk is open.
+    // edge whole. The state clock is open in WAIT, at the release edge, for the cycle after the synchroniser
+    // reads a trip, and on each of the divider's ticks in RAMP, so that eight ticks make the timeout. The
+    // count clock is open in WAIT, at a ramp's end and at the edge after a swap was flagged. While reset holds
+    // the state in WAIT, both are open.
     sg13g2_lgcp_1 state_gate (
         .CLK(clk),
         .GATE(waiting || release_edge || (ramp_en && (cmp_sync || tick))),
@@ -105,7 +111,7 @@ module knitratio_sequencer #(
 
     sg13g2_lgcp_1 count_gate (
         .CLK(clk),
-        .GATE(ramp_end),
+        .GATE(waiting || ramp_end || swap),
         .GCLK(count_clk)
     );
 
@@ -123,6 +129,7 @@ module knitratio_sequencer #(
     end
 
     // sequence
+    // The periods since release are {ticks, count} at every edge that state_clk passes.
     always_ff @(posedge state_clk or negedge reset_sync) begin
         if (!reset_sync) begin
             waiting <= 1'b1;
@@ -160,15 +167,28 @@ module knitratio_sequencer #(
         end
     end
 
-    // ramp count, clocked once a ramp at its end
+    // frame
+    // The last ramp of a part flags a swap, and SEL moves at the next edge, a period after RST rose and well
+    // before the next release, so that the select gates break before they make. FRAME is taken in WAIT
+    // and at the swap back to the sensor, so a new setting starts with a whole frame.
     always_ff @(posedge count_clk or negedge reset_sync) begin
         if (!reset_sync) begin
             ramps <= '0;
+            length <= 2'b00;
+            swap <= 1'b0;
             sel <= 1'b0;
+        end else if (waiting) begin
+            length <= frame;
+        end else if (swap) begin
+            swap <= 1'b0;
+            sel <= !sel;
+            if (sel)
+                length <= frame;
+        end else if (ramps == last_ramp(length)) begin
+            ramps <= '0;
+            swap <= 1'b1;
         end else begin
             ramps <= ramps + 1'b1;
-            if (ramps == RAMP_BITS'(RAMPS - 1))
-                sel <= !sel;
         end
     end
 

@@ -41,7 +41,7 @@ def metrics(case, **changes):
 def test_clean_run(tmp_path):
     work, _, _ = work_tree(tmp_path)
     assert flow.figures(work) == {"route_violations": 0, "setup_slack_ns": 9.64485, "hold_slack_ns": 0.120622,
-                                  "power_typ_uw": 21.9, "idd_typ_ua": 18.25}
+                                  "power_typ_uw": 5.56, "idd_typ_ua": 4.6333}
 
 
 def test_main_prints_the_figures(tmp_path, capsys):
@@ -51,8 +51,8 @@ def test_main_prints_the_figures(tmp_path, capsys):
         "route_violations = 0",
         "setup_slack_ns = 9.64485",
         "hold_slack_ns = 0.120622",
-        "power_typ_uw = 21.9",
-        "idd_typ_ua = 18.25",
+        "power_typ_uw = 5.56",
+        "idd_typ_ua = 4.6333",
     ]
 
 
@@ -209,13 +209,13 @@ def test_bad_power_report_fails(tmp_path, damage):
     elif damage == "two":
         report.write_text(text + text)
     elif damage == "garbled":
-        report.write_text(text.replace("2.19e-05 100.0%", "2.19x-05 100.0%"))
+        report.write_text(text.replace("5.56e-06 100.0%", "5.56x-06 100.0%"))
     elif damage == "no_vcd":
         # report_power on activities that were never read from a VCD
         report.write_text("\n".join(line for line in text.splitlines() if not line.startswith(("Annotated", "vcd", "unannotated"))))
     elif damage == "unannotated":
         report.write_text(text.replace("unannotated     0", "unannotated    12"))
     else:
-        report.write_text(text.replace("Annotated 351", "Annotated 0").replace("vcd           351", "vcd             0"))
+        report.write_text(text.replace("Annotated 472", "Annotated 0").replace("vcd           472", "vcd             0"))
     with pytest.raises(flow.FlowError):
         flow.figures(work)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from knitratio import gatelevel
@@ -43,6 +45,12 @@ def test_conditional_paths_are_left_out_and_the_plain_ones_kept():
     assert "(IOPATH S X (0.118:0.118:0.118) (0.152:0.152:0.152))" in text
     assert "(IOPATH A0 X (0.130:0.130:0.130) (0.137:0.137:0.137))" in text
     assert "0.153" not in text and "(IOPATH B1 Y" not in text
+
+
+def test_negative_temperature_gets_its_typical_value():
+    text = gatelevel.for_icarus(HEADER.replace("25.000::25.000", "-40.000::-40.000") + MUX)
+    assert " (TEMPERATURE -40.000:-40.000:-40.000)" in text
+    assert "::" not in text.replace('"1.000::1.000"', "")
 
 
 def test_unknown_cond_form_fails():
@@ -91,7 +99,8 @@ def fake_run(tmp_path, monkeypatch, gate_trace, vcd=True):
 
     def run(command, log, cwd, env=None):
         if command[0] == "sta" and command[-1].endswith("sdf.tcl"):
-            (cwd / "sequencer.sdf").write_text(HEADER + MUX)
+            assert env["LIBERTY"] == gatelevel.LIBERTY["typical"]
+            Path(env["SDF"]).write_text(HEADER + MUX)
         return "Annotated 10 pin activities.\n"
 
     def simulate(folder, name, sources, defines=()):
@@ -116,3 +125,34 @@ def test_netlist_that_differs_from_the_rtl_fails(tmp_path, monkeypatch, capsys):
 def test_missing_vcd_fails(tmp_path, monkeypatch, capsys):
     assert fake_run(tmp_path, monkeypatch, ["0 1 0 0 0", "1 0 1 0 0"], vcd=False) == 1
     assert "no VCD" in capsys.readouterr().err
+
+
+# SDF at each corner
+
+@pytest.mark.parametrize("corner", ["slow", "typical", "fast"])
+def test_sdf_at_each_corner(tmp_path, monkeypatch, corner):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+
+    def run(command, log, cwd, env=None):
+        assert env["LIBERTY"] == gatelevel.LIBERTY[corner]
+        Path(env["SDF"]).write_text(HEADER.replace("25.000::25.000", "-40.000::-40.000") + MUX)
+        return ""
+
+    monkeypatch.setattr(gatelevel, "run", run)
+    sdf = gatelevel.write_sdf(tmp_path / "results", tmp_path, corner)
+    assert sdf == tmp_path / f"sequencer_{corner}.sdf"
+    assert "COND" not in sdf.read_text() and "(TEMPERATURE -40.000:-40.000:-40.000)" in sdf.read_text()
+
+
+def test_no_sdf_written_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    (tmp_path / "sequencer_slow.sdf").write_text("from an earlier run")
+    monkeypatch.setattr(gatelevel, "run", lambda command, log, cwd, env=None: "")
+    with pytest.raises(GateLevelError, match="no SDF at the slow corner"):
+        gatelevel.write_sdf(tmp_path / "results", tmp_path, "slow")
+
+
+def test_sdf_without_flow_home_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(GateLevelError, match="FLOW_HOME"):
+        gatelevel.write_sdf(tmp_path / "results", tmp_path, "fast")

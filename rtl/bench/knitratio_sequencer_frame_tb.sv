@@ -23,7 +23,7 @@ module knitratio_sequencer_frame_tb #(
     localparam real FIRST_RISE = 11.0;
     localparam real RELEASE_RST_N = 1001.0;
     localparam real CMP_FALL = 15.0;
-    // Ramps of the product frame, 64 on each capacitor
+    // Ramps of the product frame, 64 on each capacitor with the FRAME pins tied low
     localparam int RAMPS = 64;
     // Outputs are read this long before each rising edge, when the netlist's delays have long passed.
     localparam real READ_BEFORE = 5.0;
@@ -38,6 +38,7 @@ module knitratio_sequencer_frame_tb #(
         .clk(clk),
         .rst_n(rst_n),
         .cmp(cmp),
+        .frame(2'b00),
         .rst(rst),
         .ramp_en(ramp_en),
         .sel(sel),

@@ -7,7 +7,8 @@
 // The comparator's output is undefined until its bias is up, which happens while the power-on reset is
 // asserted, so cmp may be x or z before and early in the reset. It is known before the reset is released.
 module knitratio_sequencer_power_up #(
-    parameter int RAMPS = 64,
+    parameter int FRAME = 0,
+    parameter real CHECK_DELAY = 2.0,
     parameter logic RST_N_AT_POWER_UP = 1'b0,
     parameter logic CMP_AT_POWER_UP = 1'b0,
     parameter real ASSERT_AT = 100.0,
@@ -26,19 +27,27 @@ module knitratio_sequencer_power_up #(
     logic applied = 1'b0;
     logic [5:0] seen_unknown = '0;
 
+`ifdef GATE_LEVEL
+    knitratio_sequencer dut (
+`else
     knitratio_sequencer #(
-        .RAMPS(RAMPS),
         .RESET_CYCLES(4),
         .TIMEOUT_CYCLES(64)
     ) dut (
+`endif
         .clk(clk),
         .rst_n(rst_n),
         .cmp(cmp),
+        .frame(2'(FRAME)),
         .rst(rst),
         .ramp_en(ramp_en),
         .sel(sel),
         .fault(fault)
     );
+
+`ifdef GATE_LEVEL
+    initial $sdf_annotate(`SDF, dut);
+`endif
 
     // ramp node
     logic tripped = 1'b0;
@@ -78,9 +87,12 @@ module knitratio_sequencer_power_up #(
     end
 
     // checks
+    // An edge counts only if the reset was applied before it, since its check trails it by CHECK_DELAY.
     always @(posedge clk) begin
-        #(2.0);
-        if (applied) begin
+        logic counted;
+        counted = applied;
+        #(CHECK_DELAY);
+        if (counted) begin
             checked++;
             seen_unknown |= {$isunknown(rst), $isunknown(ramp_en), $isunknown(sel), $isunknown(fault),
                              $isunknown(dut.state_gate.int_fwire_int_GATE), $isunknown(dut.count_gate.int_fwire_int_GATE)};
@@ -97,7 +109,10 @@ endmodule
 
 
 module knitratio_sequencer_reset_tb #(
-    parameter int RAMPS = 64
+    // the FRAME pins: 0 (64 ramps a part), 1 (16), 2 (256) or 3 (4)
+    parameter int FRAME = 0,
+    // Outputs are read this long after each rising edge, so it must exceed the outputs' delay.
+    parameter real CHECK_DELAY = 2.0
 );
 
     localparam int CASES = 6;
@@ -110,39 +125,45 @@ module knitratio_sequencer_reset_tb #(
     int checked [CASES];
 
     // reset still unknown, comparator x
-    knitratio_sequencer_power_up #(.RAMPS(RAMPS), .RST_N_AT_POWER_UP(1'bx), .CMP_AT_POWER_UP(1'bx),
+    knitratio_sequencer_power_up #(.FRAME(FRAME), .CHECK_DELAY(CHECK_DELAY),
+        .RST_N_AT_POWER_UP(1'bx), .CMP_AT_POWER_UP(1'bx),
         .ASSERT_AT(150.0), .CMP_KNOWN_AT(400.0), .RELEASE_AT(1020.0))
         unknown_reset (.clk(clk), .unknown_outputs(unknown_outputs[0]), .checked(checked[0]));
 
     // reset asserted late, comparator z
-    knitratio_sequencer_power_up #(.RAMPS(RAMPS), .RST_N_AT_POWER_UP(1'b1), .CMP_AT_POWER_UP(1'bz),
+    knitratio_sequencer_power_up #(.FRAME(FRAME), .CHECK_DELAY(CHECK_DELAY),
+        .RST_N_AT_POWER_UP(1'b1), .CMP_AT_POWER_UP(1'bz),
         .ASSERT_AT(310.0), .CMP_KNOWN_AT(600.0), .RELEASE_AT(1290.0), .TRIP_DELAY(2210.0))
         floating_comparator (.clk(clk), .unknown_outputs(unknown_outputs[1]), .checked(checked[1]));
 
     // comparator high through reset and ten clocks past it
-    knitratio_sequencer_power_up #(.RAMPS(RAMPS), .CMP_AT_POWER_UP(1'b1),
+    knitratio_sequencer_power_up #(.FRAME(FRAME), .CHECK_DELAY(CHECK_DELAY),
+        .CMP_AT_POWER_UP(1'b1),
         .ASSERT_AT(20.0), .CMP_KNOWN_AT(30.0), .RELEASE_AT(840.0), .HIGH_CLOCKS(10))
         high_out_of_reset (.clk(clk), .unknown_outputs(unknown_outputs[2]), .checked(checked[2]));
 
     // comparator high past the timeout of WAIT
-    knitratio_sequencer_power_up #(.RAMPS(RAMPS), .RST_N_AT_POWER_UP(1'bx), .CMP_AT_POWER_UP(1'b1),
+    knitratio_sequencer_power_up #(.FRAME(FRAME), .CHECK_DELAY(CHECK_DELAY),
+        .RST_N_AT_POWER_UP(1'bx), .CMP_AT_POWER_UP(1'b1),
         .ASSERT_AT(90.0), .CMP_KNOWN_AT(100.0), .RELEASE_AT(900.0), .HIGH_CLOCKS(90), .TRIP_DELAY(600.0))
         wait_timeout (.clk(clk), .unknown_outputs(unknown_outputs[3]), .checked(checked[3]));
 
     // plain power-up
-    knitratio_sequencer_power_up #(.RAMPS(RAMPS), .RST_N_AT_POWER_UP(1'b0), .CMP_AT_POWER_UP(1'b0),
+    knitratio_sequencer_power_up #(.FRAME(FRAME), .CHECK_DELAY(CHECK_DELAY),
+        .RST_N_AT_POWER_UP(1'b0), .CMP_AT_POWER_UP(1'b0),
         .ASSERT_AT(5.0), .CMP_KNOWN_AT(10.0), .RELEASE_AT(720.0))
         plain (.clk(clk), .unknown_outputs(unknown_outputs[4]), .checked(checked[4]));
 
     // A reset pulse of 30 ns between two clock edges, which the asynchronous reset must still take.
-    knitratio_sequencer_power_up #(.RAMPS(RAMPS), .RST_N_AT_POWER_UP(1'bx), .CMP_AT_POWER_UP(1'bx),
+    knitratio_sequencer_power_up #(.FRAME(FRAME), .CHECK_DELAY(CHECK_DELAY),
+        .RST_N_AT_POWER_UP(1'bx), .CMP_AT_POWER_UP(1'bx),
         .ASSERT_AT(140.0), .CMP_KNOWN_AT(165.0), .RELEASE_AT(170.0))
         short_pulse (.clk(clk), .unknown_outputs(unknown_outputs[5]), .checked(checked[5]));
 
     initial begin
         int total, clocks;
         repeat (CLOCKS) @(posedge clk);
-        #(10.0);
+        #(CHECK_DELAY + 10.0);
         total = 0;
         clocks = 0;
         for (int index = 0; index < CASES; index++) begin

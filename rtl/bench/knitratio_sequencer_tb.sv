@@ -1,12 +1,20 @@
 // Self-checking testbench of the ramp sequencer against a cycle model, with comparator timing from a fixed seed.
 // The model counts clocks as a plain synchronous design would; the clock gating inside the sequencer must not
-// show at its outputs.
+// show at its outputs. With GATE_LEVEL defined, it runs the routed netlist with the SDF file that the SDF macro names.
 
 `timescale 1ns / 1ps
 
 module knitratio_sequencer_tb #(
-    parameter int RAMPS = 64,
-    parameter int SEED = 1729
+    // the FRAME pins at the start: 0 (64 ramps a part), 1 (16), 2 (256) or 3 (4)
+    parameter int FRAME = 0,
+    parameter int SEED = 1729,
+    // Outputs are compared this long after each rising edge, so it must exceed the outputs' delay.
+    parameter real CHECK_DELAY = 2.0,
+    // Inputs never change within this distance of a rising edge, so the model knows which edge samples them.
+    // On a netlist it must exceed the clock tree's insertion delay.
+    parameter real GUARD = 1.5,
+    // the longest delay of an output after its edge
+    parameter real OUTPUT_DELAY = 0.0
 );
 
     localparam int RESET_CYCLES = 4;
@@ -17,33 +25,52 @@ module knitratio_sequencer_tb #(
     localparam real PERIOD = 125.0;
     localparam real FIRST_EDGE = PERIOD / 2;
     localparam real TIMEOUT_NS = TIMEOUT_CYCLES * PERIOD;
-    localparam real CHECK_DELAY = 2.0;
-    // Inputs never change within this distance of a rising edge, so the model knows which edge samples them.
-    localparam real GUARD = 1.5;
-    localparam int RANDOM_CLOCKS = 14000;
-    localparam int CLOCK_LIMIT = 20000;
+    localparam logic [1:0] START = FRAME[1:0];
+    // the setting that FRAME changes to for a frame in the middle of the run
+    localparam logic [1:0] OTHER = START == 2'b11 ? 2'b01 : 2'b11;
+    // The drawn ramps average about 35 clocks, so N = 256 still swaps six times.
+    localparam int RANDOM_CLOCKS = 220 * (ramps_of(START) > 64 ? ramps_of(START) : 64);
+    localparam int CLOCK_LIMIT = 3 * RANDOM_CLOCKS + 12000;
     localparam int SHOWN = 12;
 
     logic clk = 1'b0;
     logic rst_n;
     logic cmp;
+    logic [1:0] frame = START;
     logic rst, ramp_en, sel, fault;
 
+`ifdef GATE_LEVEL
+    knitratio_sequencer dut (
+`else
     knitratio_sequencer #(
-        .RAMPS(RAMPS),
         .RESET_CYCLES(RESET_CYCLES),
         .TIMEOUT_CYCLES(TIMEOUT_CYCLES)
     ) dut (
+`endif
         .clk(clk),
         .rst_n(rst_n),
         .cmp(cmp),
+        .frame(frame),
         .rst(rst),
         .ramp_en(ramp_en),
         .sel(sel),
         .fault(fault)
     );
 
+`ifdef GATE_LEVEL
+    initial $sdf_annotate(`SDF, dut);
+`endif
+
     always #(PERIOD / 2) clk = !clk;
+
+    function automatic int ramps_of(logic [1:0] setting);
+        case (setting)
+            2'b00: return 64;
+            2'b01: return 16;
+            2'b10: return 256;
+            default: return 4;
+        endcase
+    endfunction
 
     // random numbers
     integer seed = SEED;
@@ -131,8 +158,13 @@ module knitratio_sequencer_tb #(
     int synced, count, ramps_done;
     logic sample_last, sample_before_last;
     logic expected_rst, expected_ramp_en, expected_sel, expected_fault;
+    logic [1:0] length;
+    logic swap;
 
     int ramps_seen, toggles, timeouts, high_at_release, short_ramps, wait_timeouts, resets;
+    // swaps made with each setting latched, and in the drawn ramps alone
+    int swaps_at [4];
+    int drawn_swaps;
     // trips read in each of the first six periods after release, by the period in which the comparator rose
     int trips_in_period [1:6];
 
@@ -141,6 +173,8 @@ module knitratio_sequencer_tb #(
         synced = 0;
         count = 0;
         ramps_done = 0;
+        length = 2'b00;
+        swap = 1'b0;
         expected_rst = 1'b1;
         expected_ramp_en = 1'b0;
         expected_sel = 1'b0;
@@ -166,14 +200,28 @@ module knitratio_sequencer_tb #(
 
     task automatic model_step(logic reading);
         count++;
+
+        // SEL moves one clock after the edge that ended the part's last ramp, with RST high. Back on the
+        // sensor, a new frame begins and takes FRAME.
+        if (swap) begin
+            swap = 1'b0;
+            swaps_at[length]++;
+            toggles++;
+            expected_sel = !expected_sel;
+            if (!expected_sel)
+                length = frame;
+        end
+
         case (state)
-            WAIT:
+            WAIT: begin
+                length = frame;
                 if (!reading || count == TIMEOUT_CYCLES) begin
                     expected_fault = reading;
                     wait_timeouts += reading;
                     state = RESET;
                     count = 0;
                 end
+            end
 
             RESET:
                 if (count == RESET_CYCLES) begin
@@ -201,10 +249,9 @@ module knitratio_sequencer_tb #(
                     count = 0;
                     ramps_seen++;
                     ramps_done++;
-                    if (ramps_done == RAMPS) begin
+                    if (ramps_done == ramps_of(length)) begin
                         ramps_done = 0;
-                        expected_sel = !expected_sel;
-                        toggles++;
+                        swap = 1'b1;
                     end
                 end
         endcase
@@ -248,6 +295,27 @@ module knitratio_sequencer_tb #(
         compare();
     end
 
+    // break before make
+    // Every SEL change out of reset must come while RST is high and has been for a period, less the
+    // outputs' delay on a netlist.
+    real rst_rose = 0.0;
+    int sel_changes = 0;
+
+    always @(posedge rst)
+        rst_rose = $realtime;
+
+    always @(sel)
+        if (rst_n === 1'b1) begin
+            sel_changes++;
+            if (rst !== 1'b1 || $realtime - rst_rose < PERIOD - OUTPUT_DELAY) begin
+                failures++;
+                case_failures[cases-1]++;
+                if (failures <= SHOWN)
+                    $display("sel changed at %.1f ns, case %s, with rst %b since %.1f ns", $realtime,
+                             case_names[cases-1], rst, rst_rose);
+            end
+        end
+
     // schedule helpers
     task automatic begin_case(string name);
         case_names[cases] = name;
@@ -262,7 +330,14 @@ module knitratio_sequencer_tb #(
     // a drawn phase well clear of the rising edge and its check
     task automatic off_edge();
         @(posedge clk);
-        #(uniform(5.0, 80.0));
+        #(uniform(CHECK_DELAY + 3.0, 80.0));
+    endtask
+
+    // until the model has ended ramps of the part on one capacitor
+    task automatic wait_ramps(logic reference, int number);
+        do
+            @(posedge clk);
+        while (expected_sel !== reference || ramps_done != number || swap);
     endtask
 
     task automatic pulse_reset(int low_clocks);
@@ -277,7 +352,7 @@ module knitratio_sequencer_tb #(
     task automatic raise_during_reset(int after);
         @(posedge expected_rst);
         wait_clocks(after);
-        #(uniform(5.0, 80.0));
+        #(uniform(CHECK_DELAY + 3.0, 80.0));
         stuck = 1'b1;
         @(posedge expected_rst);
         #(uniform(45.0, 80.0));
@@ -299,7 +374,24 @@ module knitratio_sequencer_tb #(
         wait_clocks(20);
 
         begin_case("drawn_ramps");
+        drawn_swaps = toggles;
         wait_clocks(RANDOM_CLOCKS);
+        drawn_swaps = toggles - drawn_swaps;
+
+        // FRAME changes halfway through a sensor part and back halfway through the next frame's reference
+        // part. Each setting must wait for the frame after, which the model's swaps check.
+        begin_case("frame_change_mid_part");
+        wait_ramps(1'b0, ramps_of(START) / 2);
+        off_edge();
+        frame = OTHER;
+        @(negedge expected_sel);
+        wait_ramps(1'b1, ramps_of(OTHER) / 2);
+        if (length !== OTHER)
+            $fatal(1, "case %s: the model holds setting %b, not %b", case_names[cases-1], length, OTHER);
+        off_edge();
+        frame = START;
+        @(negedge expected_sel);
+        wait_ramps(1'b1, 1);
 
         // The comparator never rises, so in RAMP the sequencer's state clock runs on the divider's ticks alone
         // and must still time each ramp out.
@@ -356,7 +448,7 @@ module knitratio_sequencer_tb #(
         stuck = 1'b1;
         pulse_reset(4);
         wait_clocks(10);
-        #(uniform(5.0, 80.0));
+        #(uniform(CHECK_DELAY + 3.0, 80.0));
         stuck = 1'b0;
         wait_clocks(60);
 
@@ -370,7 +462,7 @@ module knitratio_sequencer_tb #(
         stuck = 1'b1;
         pulse_reset(4);
         wait_clocks(TIMEOUT_CYCLES + SYNC_STAGES + RESET_CYCLES);
-        #(uniform(5.0, 80.0));
+        #(uniform(CHECK_DELAY + 3.0, 80.0));
         stuck = 1'b0;
         wait_clocks(60);
         pulse_reset(3);
@@ -386,8 +478,13 @@ module knitratio_sequencer_tb #(
                  ramps_seen, toggles, timeouts, high_at_release, short_ramps, wait_timeouts, resets);
         $display("coverage: trips read in periods 1 to 6 after release: %0d %0d %0d %0d %0d %0d", trips_in_period[1],
                  trips_in_period[2], trips_in_period[3], trips_in_period[4], trips_in_period[5], trips_in_period[6]);
+        $display("coverage: swaps with 64, 16, 256 and 4 ramps a part: %0d %0d %0d %0d, %0d in the drawn ramps",
+                 swaps_at[0], swaps_at[1], swaps_at[2], swaps_at[3], drawn_swaps);
+        $display("coverage: %0d sel changes checked", sel_changes);
         if (toggles < 4 || timeouts < 3 || high_at_release < 3 || short_ramps < 3 || wait_timeouts < 1 || resets < 5)
             $fatal(1, "the cases fell short of their coverage");
+        if (drawn_swaps < 4 || swaps_at[OTHER] < 2 || sel_changes < 4)
+            $fatal(1, "the cases fell short of their coverage: too few swaps");
         for (int period = 1; period <= 5; period++)
             if (trips_in_period[period] < 3)
                 $fatal(1, "the cases fell short of their coverage: %0d trips in period %0d", trips_in_period[period], period);
