@@ -13,7 +13,7 @@ IVERILOG_NOISE := ifnone with an edge-sensitive path is not supported
 CONFIGS := $(filter-out %.limits.toml signoff/knitratio.toml,$(wildcard signoff/*.toml)) signoff/knitratio.toml
 CORNER ?= tt
 
-.PHONY: all setup rtl layout layout-png gmid convert blocks cases mismatch-corners trim-codes crossings model model-records sequencer flow datasheet-plots test pytest signoff clean
+.PHONY: all setup rtl layout layout-png gmid convert whole-ip blocks cases mismatch-corners trim-codes crossings model model-records sequencer flow datasheet-plots test pytest signoff clean
 
 all: rtl layout
 
@@ -37,17 +37,18 @@ layout-png: layout
 gmid:
 	$(PYTHON) -m knitratio.gmid
 
-convert: setup rtl
-	signoff sim signoff/knitratio.toml convert --corner $(CORNER) --samples 0 --out $(BUILD)/convert -j 1
+# one frame of the convert bench, printed and not judged (make test judges the rows)
+convert: setup rtl layout
+	signoff sim signoff/knitratio.toml frame --corner $(CORNER) --samples 0 --out $(BUILD)/convert -j 1
 
 # block benches and the bad-input cases of convert, run with signoff sim and recorded in the README
-blocks: setup rtl
+blocks: setup rtl layout
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/knitratio.toml comparator switches ref_array loop_gain supply_ramp supply_step --corner $$corner --out $(BUILD)/blocks_$$corner -j 1; \
 	done
 
 # Both runs miss the conversion rows by design, so make goes on past their exit status.
-cases: setup rtl
+cases: setup rtl layout
 	-signoff sim signoff/knitratio.toml convert --corner tt --samples 0 --at leak=1 --at tstop=70u --out $(BUILD)/shorted_sensor -j 1
 	-signoff sim signoff/knitratio.toml convert --corner tt --samples 0 --at series=1T --at tstop=70u --out $(BUILD)/open_pin -j 1
 
@@ -78,6 +79,11 @@ model: setup rtl layout
 model-records: setup rtl layout
 	-signoff sim signoff/knitratio.toml model --corner tt,ss_cold,ff_hot --samples 0 --at frames=0 --at vdd=1.08,1.2,1.32 --out $(BUILD)/model_supply -j $(JOBS)
 	-signoff sim signoff/knitratio.toml model --corner tt,ss_cold,ff_hot --samples 0 --at frames=0 --at temp=0,27,70 --out $(BUILD)/model_temperature -j $(JOBS)
+
+# the whole IP on transistors at tt: its own flow, the routed sequencer as the kit's cells with the core from one
+# supply, and the same frame with the sequencer in d_cosim
+whole-ip: setup rtl layout
+	signoff sim signoff/knitratio.toml whole_ip --corner tt --samples 0 --out $(BUILD)/whole_ip -j 1
 
 # self-checking bench and reset test of the sequencer in Icarus
 sequencer:

@@ -151,7 +151,7 @@ def legend_lines(corners):
 # plots
 
 def frame(build, path, corners, limits):
-    folder = build / "convert/spec/convert/tt"
+    folder = build / "convert/spec/frame/tt"
     try:
         data = ramps.read(folder / "ramps.txt")
         found = ramps.ramps(data)

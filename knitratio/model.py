@@ -289,6 +289,26 @@ def sensitivities(parameters, code=8):
     return found
 
 
+def smallest_sensor(parameters, periods=3, low=1e-15, high=2e-12):
+    """The sensor capacitance whose ramp ends exactly periods clock periods after release: a smaller one faults.
+
+    The comparator's delay is held at its fastest measured slope beyond it, since these ramps are steeper than
+    any in the comparator runs."""
+    fastest = max(parameters.delay_slopes)
+    held = Parameters(**{**asdict(parameters), "delay_slopes": [*parameters.delay_slopes, max(1e15, 10 * fastest)],
+                         "delay_seconds": [*parameters.delay_seconds, delay(parameters, fastest)]})
+
+    def late(capacitance):
+        return ramp(held, sensor_path(held, capacitance)).time - periods * CLOCK_PERIOD
+
+    if late(low) >= 0 or late(high) <= 0:
+        raise ModelError(f"no sensor from {low * 1e12:g} to {high * 1e12:g} pF ends {periods} periods after release")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if late(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
 def main(argv=None):
     import sys
     argv = sys.argv[1:] if argv is None else argv
@@ -302,6 +322,7 @@ def main(argv=None):
             print(f"ratio at {capacitance * 1e12:g} pF: {ratio(parameters, capacitance, 8):.7f}")
         for description, value, unit in sensitivities(parameters):
             print(f"{description}: {value:.4g} {unit}")
+        print(f"smallest sensor that does not fault (ends after three periods): {smallest_sensor(parameters) * 1e12:.3f} pF")
     except ModelError as error:
         print(f"knitratio.model: {error}", file=sys.stderr)
         return 1

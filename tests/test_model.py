@@ -174,3 +174,15 @@ def test_sensitivities_of_an_ideal_converter():
     assert found["comparator delay, +1 ns at 2 pF"] == pytest.approx(1e-9 * (1 / 0.69e-6 - 1 / 3.6e-6) * 100, rel=0.01)
     assert found["series resistance, +1 kohm at 12 pF"] < 0
     assert model.SERIES == 1e3 and model.PAD == 0.3e-12 and model.LEAK == 1e9
+
+
+def test_smallest_sensor_ends_its_ramp_three_periods_after_release(bare_sensor):
+    # an ideal ramp lasts C * VTH / I, so three periods is 1.25 pF; a 20 ns delay takes 20 ns of it away
+    assert model.smallest_sensor(parameters()) == pytest.approx(3 * 125e-9 * CURRENT / THRESHOLD, rel=1e-9)
+    slow = parameters(delay_slopes=[1e5, 2e5], delay_seconds=[20e-9, 20e-9])
+    assert model.smallest_sensor(slow) == pytest.approx((3 * 125e-9 - 20e-9) * CURRENT / THRESHOLD, rel=1e-9)
+
+
+def test_smallest_sensor_out_of_range_fails(bare_sensor):
+    with pytest.raises(model.ModelError, match="periods after release"):
+        model.smallest_sensor(parameters(), high=1e-12)
