@@ -11,6 +11,17 @@ rsupply supply vdd 10
 csupply vdd 0 100p
 vlogic vddd vdd 0
 
+* current meters: each current into 1 nF beside 1 Mohm, which the extractor reads back as i = C dV/dt + V/R
+* The simulator integrates the meters as it integrates every charge. The trapezoid rule over the saved points
+* of the supply's current misread the recovery after each clock edge and put the 0.3 us after a release
+* 0.24 uA low, while the charge on the 100 pF had not changed.
+fsupply_meter supply_meter 0 vdd 1
+csupply_meter supply_meter 0 1n
+rsupply_meter supply_meter 0 1meg
+flogic_meter logic_meter 0 vlogic 1
+clogic_meter logic_meter 0 1n
+rlogic_meter logic_meter 0 1meg
+
 * power-on reset of the system, released after the bias has settled
 vpor rst_n_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rpor rst_n_source rst_n 1k
@@ -61,8 +72,8 @@ xsequencer clk rst_n cmp frame1 frame0 rst ramp_en sel fault vddd 0 knitratio_se
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) i(vdd) i(vlogic)
+save v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(supply_meter) v(logic_meter)
 run
-wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) i(vdd) i(vlogic)
+wrdata ramps.txt v(vdd) v(xcore.xswitches.rg) v(cmp) v(sel) v(fault) v(supply_meter) v(logic_meter)
 .endc
 .end

@@ -20,6 +20,9 @@ PORTS = ("clk", "rst_n", "cmp", "frame1", "frame0", "rst", "ramp_en", "sel", "fa
 # The second reference release comes at 15.64 us at tt with 5 pF, after four sensor cycles of 19 periods.
 STOP = "16u"
 FLOW_SECONDS = 1200
+# the current meters of benches/whole_ip.sp
+METER_FARAD = 1e-9
+METER_OHM = 1e6
 
 
 class WholeIpError(Exception):
@@ -61,10 +64,19 @@ def cycles(found):
     return chosen
 
 
-def cycle_current(data, chosen, source):
-    """Mean current drawn through source over the chosen cycles, weighted by their lengths as a frame weights
-    one cycle of each kind."""
-    charge = sum(ramps.mean_current(data, ramp.release, end, source) * (end - ramp.release) for ramp, end in chosen)
+def meter_current(data, node, start, stop):
+    """Mean current over [start, stop] from a meter node: the current into METER_FARAD beside METER_OHM."""
+    if node not in data:
+        raise ramps.ExtractionError(f"no column {node}")
+    time, volts = data["time"], data[node]
+    change = float(np.interp(stop, time, volts) - np.interp(start, time, volts))
+    return METER_FARAD * change / (stop - start) + ramps.window_mean(data, node, start, stop) / METER_OHM
+
+
+def cycle_current(data, chosen, node):
+    """Mean current through a meter over the chosen cycles, weighted by their lengths as a frame weights one
+    cycle of each kind."""
+    charge = sum(meter_current(data, node, ramp.release, end) * (end - ramp.release) for ramp, end in chosen)
     return charge / sum(end - ramp.release for ramp, end in chosen)
 
 
@@ -78,15 +90,16 @@ def figures(whole, convert):
         if abs(ramp.release - other.release) > ramps.CLOCK_PERIOD / 2:
             raise ramps.ExtractionError(f"the whole IP releases a ramp at {ramp.release * 1e6:.3f} us, the d_cosim "
                                         f"frame at {other.release * 1e6:.3f} us")
-    total = cycle_current(whole, found, "i(vdd)")
-    logic = cycle_current(whole, found, "i(vlogic)")
+    total = cycle_current(whole, found, "supply_meter")
+    logic = cycle_current(whole, found, "logic_meter")
     ratio = sensor.time / reference.time
     convert_ratio = convert_sensor.time / convert_reference.time
     return {
         "idd_ua": total * 1e6,
         "idd_logic_ua": logic * 1e6,
         "idd_core_ua": (total - logic) * 1e6,
-        "convert_idd_ua": cycle_current(convert, same, "i(vdd)") * 1e6,
+        "convert_idd_ua": sum(ramps.mean_current(convert, ramp.release, end) * (end - ramp.release) for ramp, end in same)
+        / sum(end - ramp.release for ramp, end in same) * 1e6,
         "sensor_ramp_us": sensor.time * 1e6,
         "reference_ramp_us": reference.time * 1e6,
         "convert_sensor_ramp_us": convert_sensor.time * 1e6,

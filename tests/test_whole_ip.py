@@ -16,9 +16,23 @@ def data(durations=None, logic=3e-6, core=9e-6, shift=0.0, **options):
     columns = sequence([duration and duration + shift for duration in durations], PARTS, **options)
     time = columns["time"]
     reference = columns["v(sel)"] > 0.6
-    columns["i(vlogic)"] = -np.where(reference, 2 * logic, logic)
-    columns["i(vdd)"] = columns["i(vlogic)"] - core
+    logic_current = np.where(reference, 2 * logic, logic)
+    columns["v(supply_meter)"] = meter(time, core + logic_current)
+    columns["v(logic_meter)"] = meter(time, logic_current)
+    columns["i(vdd)"] = -(core + logic_current)
     return columns
+
+
+def meter(time, current):
+    """The voltage of a meter node: the current into 1 nF beside 1 Mohm, from its operating point."""
+    tau = whole_ip.METER_FARAD * whole_ip.METER_OHM
+    volts = np.empty_like(current)
+    volts[0] = current[0] * whole_ip.METER_OHM
+    decay = np.exp(-np.diff(time) / tau)
+    steps = (current[1:] + current[:-1]) / 2 * whole_ip.METER_OHM * (1 - decay)
+    for index in range(1, len(time)):
+        volts[index] = volts[index - 1] * decay[index - 1] + steps[index - 1]
+    return volts
 
 
 def read(tmp_path, columns, name="ramps.txt"):
@@ -77,8 +91,8 @@ def test_frames_out_of_step_fail(tmp_path):
         whole_ip.figures(read(tmp_path, late), read(tmp_path, data(), "convert.txt"))
 
 
-def test_missing_logic_current_fails(tmp_path):
+def test_missing_logic_meter_fails(tmp_path):
     columns = data()
-    del columns["i(vlogic)"]
-    with pytest.raises(ExtractionError, match="vlogic"):
+    del columns["v(logic_meter)"]
+    with pytest.raises(ExtractionError, match="logic_meter"):
         whole_ip.figures(read(tmp_path, columns), read(tmp_path, data(), "convert.txt"))
