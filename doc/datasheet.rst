@@ -31,8 +31,9 @@ Operation
 The sequencer runs from an 8 MHz clock. It holds the ramp node RAMP and the selected capacitor at ground for
 four cycles (500 ns), then releases the ramp on a rising clock edge. The mirror's 1 uA charges the capacitor
 through its select gate until RAMP crosses VTH and the comparator output CMP rises. CMP reaches the sequencer
-through two flip-flops, which assert reset again two to three cycles later. After 64 ramps of one capacitor
-(a frame half) the sequencer selects the other. A ramp that has not ended after 64 cycles (8 us) raises FAULT
+through two flip-flops, which assert reset again two to three cycles later. After N ramps of one capacitor
+(a frame part) the sequencer selects the other, one period into the reset that follows, so that the two select
+gates never conduct together. N is set at FRAME[1:0] and taken when the next frame begins (64 in the product). A ramp that has not ended after 64 cycles (8 us) raises FAULT
 for that ramp, and the sequence goes on, so a shorted sensor never stops the reference ramps. A comparator
 that is already high at release raises FAULT too, and so does a ramp that ends within three clock periods of
 its release: an open SENS pin, whose ramps charge only the pad and the ramp node (0.115 us at tt), reads as a
@@ -76,7 +77,10 @@ Pins
      - Function
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V
+     - analog core, 1.08 to 1.32 V
+   * - VDDD, VSSD
+     - supply
+     - sequencer, from the same rail as VDD and VSS in the system
    * - VTH
      - in
      - 0.3 V threshold (a 10 kohm source in the benches)
@@ -86,6 +90,9 @@ Pins
    * - T[3:0]
      - in
      - reference trim, static
+   * - FRAME[1:0]
+     - in
+     - ramps a part N: 64 (00), 16 (01), 256 (10), 4 (11), static; a change takes effect at the next frame
    * - CLK
      - in
      - 8 MHz clock of the sequencer
@@ -100,11 +107,40 @@ Pins
      - high while a ramp runs
    * - SEL
      - out
-     - 0 sensor, 1 reference
+     - 0 sensor, 1 reference; changes one period after RST rises
    * - FAULT
      - out
      - the ramp just ended timed out, ended within three periods of its release (an open SENS pin), or the
        comparator was high at release
+
+Faults
+------
+
+FAULT is registered at the end of a faulted ramp and stays high until the next release, which is the four
+periods of the reset (500 ns). A reader samples it with RAMP_EN low. A ramp faults when it reaches the 64-period
+timeout (a shorted or leaking sensor), when the comparator is already high at release, or when the comparator
+trips within three periods (375 ns) of the release edge (an open SENS pin). Out of reset the sequencer waits
+with the ramp node held until CMP reads low. If CMP stays high for 64 periods (8 us), WAIT ends with FAULT and
+the sequence starts, and every ramp then ends on its first readings with FAULT until CMP falls.
+
+The three-period fault sets a smallest sensor. Below the capacitance in the table the sensor's ramps end within
+375 ns and fault, and between it and 2 pF a sensor reads a ratio below the range with no FAULT. The figures come
+from the model (``python3 -m knitratio.model RUN/parameters.json``) on the parameters of the model bench at each
+corner (``signoff sim signoff/knitratio.toml model --corner tt,ss_cold,ff_hot --samples 0 --at frames=0``), with
+the comparator's delay above its fastest measured slope, 0.62 V/us, held at that slope's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Smallest sensor that does not fault
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sensor capacitance (pF)
+     - 0.86
+     - 0.75
+     - 0.99
 
 Operating conditions
 --------------------
@@ -286,34 +322,73 @@ analysis, so the resolution comes from .noise runs of the comparator and the cha
 frame's pattern of trips and ramps (see Model).
 
 The comparator's delay at the 2 pF slope is a design target of the error budget (a change of 1 ns moves the
-2 pF ratio by about 0.11 %), not a row of the specification. The supply current of the analog core holds the
-bias loop, the mirror, the comparator and the drivers. The sequencer is logic and draws nothing in the
-transistor runs, so its current stands beside the core's:
+2 pF ratio by about 0.11 %), not a row of the specification.
+
+The supply current is the IP's, analog core and logic from one supply. The whole_ip bench runs the routed
+sequencer as the kit's standard cells on transistors, with each routed net's capacitance, beside the analog
+core from one source through 10 ohm and 100 pF, at N = 4 and 5 pF, and takes the mean over one sensor cycle and
+one reference cycle as a frame weights them:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 46
+   :widths: 30 14 56
 
    * - Supply current at tt, 1.2 V
      - uA
      - Source and run
    * - Analog core
-     - 9.87
-     - transistors, drawn cells extracted: convert.idd_ua in CI
-   * - Sequencer
-     - 4.60
-     - the flow's power report on the routed netlist (5.52 uW), with the activity of a gate-level
-       simulation of one product frame at 5 pF: flow bench in CI
-   * - Both
-     - 14.5
-     - the sum of the two; no run yet draws both from one supply
+     - 9.84
+     - transistors, drawn cells extracted: whole_ip.idd_core_ua, the whole_ip run of ``make whole-ip`` on commit 4d6fccf (convert.idd_ua 9.87)
+   * - Logic, on VDDD
+     - 2.86
+     - transistors, routed netlist as the kit's cells with its wiring: whole_ip.idd_logic_ua, the whole_ip run of ``make whole-ip`` on commit 4d6fccf
+   * - Whole IP
+     - 12.70
+     - transistors, one supply: whole_ip.idd_ua, the whole_ip run of ``make whole-ip`` on commit 4d6fccf
 
-The sequencer is clock-gated: only its comparator synchroniser, a 3-bit divider and two latch clock gates run on
-the free clock. Its 5.52 uW is over the 3.0 uW that the supply budget gives the logic (the row sequencer_power,
-open in signoff/pending), and the sum is over the specification's 12 uA, whose row holds the analog core alone. The report charges a quiet flip-flop 0.45 uW
-at 8 MHz, where the kit's transistor netlist draws 0.155 uW, because OpenSTA adds the Liberty's unconditional
-clock-pin group to the state-dependent ones; without those groups the report gives 3.79 uW (3.2 uA). The
-records are in signoff/attempts/sequencer_power.md.
+The IP misses the specification's 12 uA (supply_current, open in signoff/pending), and the logic and the
+core miss their shares of the 11.5 uA budget, 2.5 and 9.0 uA. The flow's power report gives the logic 5.56 uW
+(4.63 uA), since OpenSTA adds each flip-flop's unconditional clock-pin group of the Liberty to its
+state-dependent ones. A quiet flip-flop costs 0.45 uW in the report and 0.155 uW on the kit's transistors, so
+the report is printed with no limit.
+
+Frame length
+------------
+
+FRAME[1:0] trades the frame's length and energy against resolution. The resolution is the model's estimate from
+.noise at tt, worst of 2 and 12 pF (``python3 -m knitratio.model`` run as in Faults, with the frame length of
+each row). The frame lasts N sensor cycles and N reference cycles of 19 and 35 periods at 5 pF, and its energy is
+the whole IP's 12.70 uA at 1.2 V over it. The energy a step is the frame's energy times the resolution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 20 20 20
+
+   * - FRAME, N
+     - Frame at 5 pF (us)
+     - Resolution (% rms)
+     - Frame energy (nJ)
+     - Energy a step (pJ)
+   * - 11, 4
+     - 27
+     - 0.0978
+     - 0.41
+     - 0.40
+   * - 01, 16
+     - 108
+     - 0.0587
+     - 1.65
+     - 0.97
+   * - 00, 64
+     - 432
+     - 0.0437
+     - 6.58
+     - 2.88
+   * - 10, 256
+     - 1728
+     - 0.0391
+     - 26.33
+     - 10.30
 
 Sensitivities
 -------------
@@ -465,5 +540,6 @@ Open items
 
 The extraction leaves out the coupling between the comparator's interleaved load resistors, which adds about
 1.1 ns (tt) and 1.3 ns (ss_cold) to the 2 pF delay on the schematic (``python3 -m knitratio.coupling``). The
-sequencer's power, 5.52 uW against its 3.0 uW budget, leaves the IP over the specification's 12 uA. Both are
-listed in signoff/pending.
+IP's 12.70 uA is over the specification's 12 uA, and the logic (2.86 uA) and the analog core (9.87 uA) are
+over their budgets of 2.5 and 9.0 uA. The bias loop and the reference array are not drawn, so every row is
+labelled on the schematic. All of these are listed in signoff/pending.

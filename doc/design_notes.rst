@@ -181,6 +181,48 @@ Flip-flops' clock pins in the power report
    The row keeps the report as it is, and signoff/attempts/sequencer_power.md gives the figure without those
    groups (3.79 uW) beside it.
 
+Select gates made before they broke
+   SEL changed on the edge that ended a part's last ramp, the same edge that raised RST. On the routed
+   netlist SEL moved 0.94 ns after that edge and RST 1.08 ns after it, so for a fraction of a nanosecond the
+   ramp was still released while the other capacitor's select gate turned on. SEL now moves on the count
+   clock at the next edge, a period into the reset, and the sequencer bench checks every change of SEL.
+
+SDF at the fast corner
+   The fast library's SDF header gives its temperature as -40.000::-40.000, which the header rewrite did not
+   match, and Icarus stopped with "Chosen value not defined". The rewrite now takes a signed number. Without
+   -gspecify Icarus drops an SDF with only a note, so the sequencer bench fails on any SDF message other than
+   the known one about timing checks.
+
+Reset test on the routed netlist
+   Checked 30 ns after each edge, as the routed netlist needs, the reset test read the gate latches 2.5 ns
+   after a reset was applied and counted two unknown outputs that the reset had not yet reached. A clock now
+   counts only when the reset was applied before its edge.
+
+Newton lost at the clock's edges on transistors
+   The whole-IP transient (the routed sequencer as the kit's cells with the core) stopped with "timestep too
+   small" 0.6 to 0.8 ns into a clock edge, where the first clock buffer switches, somewhere between 10 ns and
+   11 us. The node it named was only the first in the node order. Looser and tighter tolerances (vntol, abstol,
+   gmin, rshunt, cshunt, itl4, maxord, chgtol), a 2 ns or 1 ns step ceiling, the trapezoidal method and the
+   sparse solver in place of KLU each moved the failure or slowed the run and none finished, and the
+   sequencer alone on the same supply failed as well. The clock is now the same 2 ns edges drawn as a
+   piecewise-linear source with a corner every 0.25 ns, so that each edge is a run of breakpoints. Together
+   with trtol=1 the run went through, in 1654 s of CPU to 17 us. These were runs of the bench's own deck
+   with one option changed at a time, not kept.
+
+A flip-flop that took its neighbour's new value
+   With the breakpoints and the default trtol the run finished in 1058 s, but once in the frame the
+   synchroniser's second flip-flop took the first one's new value on the same edge, and a ramp was released
+   a period early. The routed netlist has 100 ps of hold margin there, so this was the integration, not the
+   design. The bench runs at trtol=1, and it compares each release with the d_cosim frame's, which caught it.
+
+Supply current read from spikes
+   The trapezoid rule over the saved points of the supply's current read the 0.3 us after a release 0.24 uA
+   low, and over the same span the 100 pF read 0.24 uA while its charge did not change. The clock edges' spikes
+   recover through the supply's 10 ohm between points that the integration spaces widely. The whole-IP bench
+   now feeds each current it measures into 1 nF beside 1 Mohm, which the simulator integrates with every other
+   charge, and reads the mean back as C dV/dt + V/R. The convert bench's reading, where the logic is not on
+   the core's supply, agrees with a sum of the blocks' own supply currents to 1 nA.
+
 Sensor of the convert bench's expected ratio
    The convert bench's post step passed --sensor-pf 5 whatever the run's csensor was, so a run at 2 pF
    would print -55 % (the ratio of a convert run at tt and 2 pF against 5.3 pF over Cref) for a converter

@@ -6,8 +6,9 @@ start-up at the worst corner with real loads, the logic's sequences and the CPU 
 fault that a case showed is listed below with that case, and the plan was fixed with no requirement eased. Rows 1
 to 10 come from the plan. Rows R1 to R10 come from the first circuit: its netlists, benches and extractor, the
 waveforms of a convert run at tt with the bias nodes saved, and operating points at the corners' extremes. Rows
-D1 to D6 come from the converter with its comparator, mirror and switches drawn, and rows P1 to P5 from the plan
-for the IP's power, the drawn core and the modes (below). The last column names the test or run that covers each
+D1 to D6 come from the converter with its comparator, mirror and switches drawn, rows P1 to P5 from the plan
+for the IP's power, the drawn core and the modes, rows S1 to S5 from the clock-gated sequencer, rows W1 to W5
+from the plan for the IP's current on transistors, and row N1 from a first run in a new clone (below). The last column names the test or run that covers each
 finding.
 
 .. list-table::
@@ -235,7 +236,7 @@ Review of the drawn converter
 
 The converter with its comparator, mirror and switches drawn, read as at a design review: netlists, layout
 script, benches, model and datasheet, operating points at the corners' extremes and the waveforms of a CI run
-at tt. Rows D2 and D4 are answered by work not built yet and say so.
+at tt. Row D4 is answered by work not built yet and says so.
 
 .. list-table::
    :header-rows: 1
@@ -253,18 +254,20 @@ at tt. Rows D2 and D4 are answered by work not built yet and say so.
      - the IP misses its supply current
      - The sequencer is clock-gated: only the comparator synchroniser, a 3-bit divider and two sg13g2_lgcp_1
        run on the free clock, the state and outputs on a gated clock open a few periods a ramp, and the ramp
-       count on a gate of its own. Its power comes from the routed netlist with the activity of a gate-level
-       product frame: 5.52 uW (4.6 uA), against the logic's 3.0 uW, after three recorded attempts
-       (signoff/attempts/sequencer_power.md). The whole-IP bench, which runs the routed sequencer on
-       transistors with the core from one supply, is not built yet.
-     - flow bench: the row sequencer_power (open in signoff/pending with its figure); the whole-IP bench not
-       yet.
+       count on a gate of its own. The supply_current row now holds the whole IP on transistors from one
+       supply (whole_ip.idd_ua), with the logic's share on its own pin (whole_ip.idd_logic_ua) and the core's
+       in the convert frame (convert.idd_ua), each against its budget.
+     - whole_ip bench at tt (supply_current, ip_current, logic_current) and convert (core_current), open in
+       signoff/pending with their figures until the logic and the core meet their budgets.
    * - D2
      - The logic's drivers hang on an ideal supply of their own, so no run sees the clock's charge on the
        core's supply.
      - risks nonlinearity and supply_shift unseen
-     - Not built yet: supply pins of the logic's own, and the whole-IP bench from one source.
-     - not yet.
+     - The logic has supply pins of its own (VDDD, VSSD). The whole_ip bench joins them with VDD and VSS at
+       one source through the bench's 10 ohm and 100 pF, and prints the second sensor ramp and the first
+       reference ramp beside the same ramps of the convert frame, where the logic runs in d_cosim on an ideal
+       supply.
+     - whole_ip bench at tt: sensor_ramp_us, reference_ramp_us and ratio_shift_pct against the d_cosim frame.
    * - D3
      - With SENS open the sensor ramps charge only the pad and the ramp node (0.115 us at tt), no ramp was
        faulted, and the ratio read 0.032, a legal-looking pressure.
@@ -301,7 +304,7 @@ Review of the plan for power, the drawn core and the modes
 ----------------------------------------------------------
 
 The plan's newer parts, read by one reviewer with the specification and the plan, with the built netlists for
-facts. Rows P2, P3 and P5 are answered by work not built yet and say so.
+facts. Rows P2 and P3 are answered by work not built yet and say so.
 
 .. list-table::
    :header-rows: 1
@@ -341,12 +344,134 @@ facts. Rows P2, P3 and P5 are answered by work not built yet and say so.
      - risks the IP's supply current
      - The ramp count on a gate of its own, the reset counted by the divider so that the state clock opens in
        RESET only at the release edge, a Gray-coded divider, and a clock tree on the free clock alone. The
-       flow's report with a simulated frame's activity gives 5.52 uW. The five flip-flops and two gates on the
-       free clock take 3.11 uW of it, more than the count above, partly because OpenSTA adds the Liberty's
-       unconditional clock-pin group on top of the state-dependent ones (3.79 uW without it).
-     - flow bench: the row sequencer_power, open in signoff/pending with its three attempts.
+       logic's budget is now held on transistors, on its own supply pin in the whole_ip bench (W4).
+     - whole_ip bench: logic_current, open in signoff/pending with its figure.
    * - P5
      - The whole-IP bench with about 1,400 logic MOSFETs is too slow for CI as first planned.
      - blocks the whole-IP row; risks CI's 30 minutes
-     - Not built yet (the whole-IP bench).
+     - The bench runs from the operating point to the end of the first whole reference cycle at N = 4 (W2),
+       at tt alone, saves only the supplies and the sequencer's outputs, and was timed before it entered CI
+       (see the README's Simulation time).
+     - the whole_ip bench's recorded CPU time in the README, and its minutes in signoff/knitratio.toml.
+
+Review of the clock-gated sequencer
+-----------------------------------
+
+The clock-gated sequencer and its power from a simulated frame, read as at a design review: the RTL, its three
+benches, the gate-level frame, the flow's settings and OpenSTA's power code, with a lockstep run against a plain
+synchronous sequencer and a bench of odd comparator inputs on the RTL and the routed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - SEL changed on the edge that ended the ramp. The routed netlist moved SEL 0.94 ns after that edge and
+       RST 1.08 ns after it, so both select gates were on together for a fraction of a nanosecond at each swap.
+     - minor here; a slower driver or a third path widens it
+     - The last ramp of a part flags a swap, and SEL moves on the count clock at the next edge, a period after
+       RST rose and three before the release. The reset keeps its four cycles.
+     - sequencer bench: every SEL change is checked to come with RST high for at least a period, on the RTL
+       and on the routed netlist at three SDF corners (SEL moves 125 ns after RST there).
+   * - S2
+     - The routed netlist ran only a clean product frame. No timeout, early trip, WAIT timeout or reset in a
+       gated ramp ran on it, and the reset test ran on the RTL alone.
+     - risks the logic as built
+     - The sequencer bench runs the flow itself and then the self-checking bench and the reset test on the
+       RTL and on the routed netlist with its slow, typical and fast SDF, at each FRAME setting. Their
+       failures and unknown outputs add into sequencer.failures and sequencer.unknown_outputs.
+     - sequencer bench (sequencer_bench, sequencer_reset).
+   * - S3
+     - The power report among the test inputs was an earlier free-clock report with activity lines typed in.
+     - minor
+     - tests/cases/flow/power_typical.rpt is the report that ``make flow`` wrote, unchanged, and
+       tests/cases/flow/README.rst names the command.
+     - tests/test_flow.py.
+   * - S4
+     - OpenSTA sums every internal_power group of an input pin and takes a group without a when condition
+       at a duty of one, so a flip-flop's clock pin is counted twice: a quiet dfrbpq_1 is 0.43 uW in the
+       report and 0.155 uW on the kit's transistors.
+     - the logic's power reads high
+     - The flow's power report stays a printed figure with its record (flow.power_typ_uw) and no limit. The
+       logic's current is taken on transistors, on its own supply pin.
+     - flow bench (printed); whole_ip bench (logic_current).
+   * - S5
+     - The documents left out WAIT's timeout, FAULT's timing and the capacitance below which a sensor faults.
+     - minor (an integrator needs them)
+     - The datasheet gives FAULT's timing, WAIT's 64-period timeout and the fault's threshold in pF at each
+       corner, from the model.
+     - datasheet, section Faults.
+
+Review of the plan for the IP's current on transistors
+------------------------------------------------------
+
+The change that puts the whole IP on transistors under the supply current, read with the specification, the
+limits and the built project, by reading and arithmetic. Rows W3 and W5 are answered by work not built yet and
+say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The flow routed the sequencer with 64 ramps a part fixed in the RTL, so the first reference cycle of
+       the routed netlist on transistors would end near 159 us, about 130 CPU minutes.
+     - blocks supply_current
+     - FRAME[1:0] sets N at the pins. The transistor runs set 11 (N = 4), so the whole_ip bench runs the
+       product's routed netlist and the convert frame runs the product's RTL.
+     - whole_ip bench on the product's routed netlist; sequencer bench at every FRAME setting.
+   * - W2
+     - The bench was asked for a ratio that skips the first sensor part, which doubles its length.
+     - risks the bench's time-out and CI's time
+     - The bench runs to the end of the first whole reference cycle and takes the current over the second
+       sensor cycle and that reference cycle, weighted as a frame weights them.
+     - whole_ip bench; tests/test_whole_ip.py.
+   * - W3
+     - A divider's stage used as a clock would pass the slack rows unchecked, and a clear decoded from its own
+       count releases itself.
+     - risks the logic as built
+     - Not built yet: the sequencer has no clock made inside the logic. The routed netlist's gate-level runs
+       already use the slow and fast SDF as well as the typical one.
+     - sequencer bench at three SDF corners; the rest not yet.
+   * - W4
+     - The flow's report reads 1.56 times the transistors, so a logic that meets its 2.5 uA on transistors
+       would still miss a 3.0 uW row on the report.
+     - a row that a design within budget can't meet
+     - The logic's 2.5 uA is held on its own supply pin in the whole_ip transient (logic_current). The flow's
+       report is printed with no limit.
+     - whole_ip bench (logic_current); flow bench (printed).
+   * - W5
+     - The voltage channel's threshold gates would be schematic cells and undo the extracted labels.
+     - undoes the extracted label
+     - Not built yet (the voltage channel).
      - not yet.
+
+Tried as a new user would
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - ``make convert`` in a new clone stopped after two seconds, since its target did not build the layouts
+       that the bench simulates (``make blocks`` and ``make cases`` too).
+     - the first thing a user runs fails
+     - Every target that runs a bench builds what that bench reads. ``make convert`` runs the frame as the
+       bench frame, which no row judges, so a missed row can't stop it (``make test`` judges the rows).
+     - .ci/run runs ``make convert`` on the clean clone before ``make test``.

@@ -323,6 +323,11 @@ def main(argv=None):
         for description, value, unit in sensitivities(parameters):
             print(f"{description}: {value:.4g} {unit}")
         print(f"smallest sensor that does not fault (ends after three periods): {smallest_sensor(parameters) * 1e12:.3f} pF")
+        sensor, reference = ramp(parameters, sensor_path(parameters, 5e-12)), ramp(parameters, reference_path(parameters, 8))
+        for ramps in (4, 16, 64, 256):
+            worst = max(noise(parameters, capacitance, 8, ramps)[-1] for capacitance in (2e-12, 12e-12))
+            length = ramps * (period(sensor.time) + period(reference.time))
+            print(f"{ramps} ramps a part: frame of {length * 1e6:.1f} us at 5 pF, resolution {worst * 100:.4f} % rms")
     except ModelError as error:
         print(f"knitratio.model: {error}", file=sys.stderr)
         return 1

@@ -25,12 +25,28 @@ output.
 ```
 
 The sequencer holds the ramp node at ground for four 8 MHz cycles, releases a ramp on a clock edge and ends it
-when the comparator output, read through two flip-flops, rises. After four ramps on one capacitor (64 in the
-product) it selects the other. A ramp that has not ended after 64 cycles (8 us) raises FAULT and the sequence
+when the comparator output, read through two flip-flops, rises. After N ramps on one capacitor it selects the
+other, one period into the next reset, so that the two select gates are never on together. N is set at the
+FRAME pins: 64 in the product, with the pins tied low, and 4 in the transistor runs. A ramp that has not ended after 64 cycles (8 us) raises FAULT and the sequence
 goes on, so a shorted sensor never stops the reference ramps. A ramp that ends within three periods of its
 release raises FAULT too, so an open SENS pin (whose ramps last 0.12 us) reads as a fault and not as a pressure.
 The sequencer is clock-gated: only the comparator synchroniser, a 3-bit divider and two of the kit's latch clock
 gates run on the free clock.
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | analog core, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | sequencer, from the same rail as VDD and VSS in the system |
+| VTH | in | 0.3 V threshold (a 10 kohm source in the benches) |
+| SENS | analog | sensor terminal, sensor to ground |
+| T[3:0] | in | reference trim, static |
+| FRAME[1:0] | in | ramps a part N: 64 (00), 16 (01), 256 (10), 4 (11), static, taken at the next frame |
+| CLK | in | 8 MHz |
+| RST_N | in | asynchronous reset of the sequencer, from the system's power-on reset |
+| CMP | out | comparator output, ends each ramp |
+| RAMP_EN | out | high while a ramp runs |
+| SEL | out | 0 sensor, 1 reference |
+| FAULT | out | the ramp just ended timed out, ended within three periods of its release, or started with CMP high |
 
 ## Running it
 
@@ -39,6 +55,8 @@ make convert      # installs numpy, scipy, pytest and gdstk, builds the sequence
 make test         # pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
+`make convert` prints the frame's figures (its bench, frame, is the convert bench with no row on it), and `make
+test` judges them.
 `make convert CORNER=ss_cold` runs another corner. The tools below come with the machine and are not installed
 by the project:
 
@@ -126,43 +144,94 @@ The sequencer (rtl/knitratio_sequencer.sv) is clock-gated. The comparator synchr
 since the state last changed: it is cleared at each release, at each ramp's end and when WAIT ends, so it also
 counts the four reset cycles. The state, RAMP_EN (RST is its inverse) and FAULT run on a gated clock that is
 open in WAIT, at the release edge, for the cycle after the synchroniser reads a trip, and on each of the
-divider's ticks in RAMP, so that eight ticks make the 64-cycle timeout. The ramp count and SEL run on a second
-gate, open once a ramp at its end. At a trip, the ticks and the divider together give the periods since release:
-a first reading at a count below 5 was sampled within three periods of the release edge (or at it, for a
-comparator already high) and raises FAULT. The outputs are those of a plain synchronous sequencer at every
-clock, which the cycle model checks. The RTL instantiates the kit's gate, so every Icarus run of it compiles
-the kit's cell models ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog).
+divider's ticks in RAMP, so that eight ticks make the 64-cycle timeout. At a trip, the ticks and the divider
+together give the periods since release: a first reading at a count below 5 was sampled within three periods
+of the release edge (or at it, for a comparator already high) and raises FAULT. The outputs are those of a
+plain synchronous sequencer at every clock, which the cycle model checks. The RTL instantiates the kit's gate,
+so every Icarus run of it compiles the kit's cell models ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog).
+
+The ramp count (8 bits), SEL and the frame length run on a second gate, open in WAIT, at each ramp's end and at
+the edge after a part's last ramp. That last ramp flags a swap, and SEL moves at the next edge, a period after
+RST rose and three before the release. The FRAME pins are taken in WAIT and at the swap from the reference back
+to the sensor, so a new setting takes effect with the next whole frame.
 
 The sequencer's testbench (rtl/bench/knitratio_sequencer_tb.sv) holds a cycle model that predicts every output
-at every clock. It runs for 64 and for 4 ramps a capacitor, with comparator timing drawn from a fixed seed, a
-comparator that never rises while the clock is gated (every ramp times out on the ticks alone), trips in each
-of the first five periods after release in turn (FAULT in the first three), one already high at release, one
-high out of reset, and RST_N asserted 20 periods into a ramp, between two ticks, with the state clock gated off.
-The reset test (rtl/bench/knitratio_sequencer_reset_tb.sv) counts outputs that stay unknown after reset, with
-the latch of each clock gate among them. `python3 -m knitratio.sequencer` (bench sequencer, `make sequencer`)
-runs both and prints failures and unknown_outputs.
+at every clock. It runs at each FRAME setting, with comparator timing drawn from a fixed seed, a comparator
+that never rises while the clock is gated (every ramp times out on the ticks alone), trips in each of the first
+five periods after release in turn (FAULT in the first three), one already high at release, one high out of
+reset, RST_N asserted 20 periods into a ramp, between two ticks, with the state clock gated off, and FRAME
+changed in the middle of a part. Every change of SEL must come with RST high for at least a period. The reset
+test (rtl/bench/knitratio_sequencer_reset_tb.sv) counts outputs that stay unknown after reset, with the latch
+of each clock gate among them. `python3 -m knitratio.sequencer` (bench sequencer, `make sequencer`) runs the
+flow (flow/route.sh) and then both benches at the four settings on the RTL and on the routed netlist with its
+slow, typical and fast SDF, 24 runs of each, and prints the summed failures and unknown_outputs. On the routed
+netlist the outputs are checked 30 ns after the edge (the constraints give them 25 ns) and the comparator keeps
+10 ns away from the clock edges.
 
-flow/run.sh takes the product sequencer (64 ramps) through the stock OpenROAD flow for ihp-sg13g2 at 8 MHz,
-with the slow and fast corners and a 5% derate (flow/config.mk, flow/constraint.sdc), and reads the route
-violations and the worst slacks from the flow's own reports (bench flow, `make flow`, about a minute on two
-threads). The routed sequencer has 108 cells (20 flip-flops, two clock gates and eight hold buffers among them) on a 104 x 104 um die. CTS
-builds a tree of sg13g2_buf_1 on the free clock alone, and each gate drives its own flip-flops.
+flow/run.sh takes the product sequencer through the stock OpenROAD flow for ihp-sg13g2 at 8 MHz, with the slow
+and fast corners and a 5% derate (flow/config.mk, flow/constraint.sdc), and reads the route violations and the
+worst slacks from the flow's own reports (bench flow, `make flow`, about a minute on two threads). The routed
+sequencer has 142 cells (25 flip-flops, two clock gates, three clock buffers and seven hold buffers among them)
+on a 114 x 114 um die. CTS builds a tree of sg13g2_buf_1 on the free clock alone, and each gate drives its own
+flip-flops.
 
-Its power comes from a simulated frame (knitratio/gatelevel.py). OpenSTA writes the routed netlist's SDF at
-the typical corner, and Icarus runs one product frame at 5 pF (rtl/bench/knitratio_sequencer_frame_tb.sv: 64
-sensor ramps of 1.6084 us and 64 reference ramps of 3.6226 us, the convert bench's ramp times at tt, with its
-clock and power-on reset) on the RTL and on the routed netlist with the kit's cell models and that SDF. The two
-runs' outputs must agree before every rising edge (3471 clocks). The gate-level run's VCD, which spans the frame
-from its first release to the next frame's (432 us), goes into OpenSTA with the kit's typical library, the
-flow's parasitics and the bench's 2 ns clock edges (flow/power.tcl), and every pin of the netlist must take its
-activity from it. A missing SDF or VCD, a report without that activity, or outputs that differ fail the bench.
-The figure, flow.power_typ_uw, is 5.52 uW (4.60 uA at 1.2 V) in `make flow`, against the 3.0 uW that the
-supply budget gives the logic (the project's row sequencer_power, open in signoff/pending). Three attempts took
-it from 9.52 uW (the plan's structure with the stock clock tree) to 5.52 uW (signoff/attempts/sequencer_power.md).
-The five flip-flops and two gates on the free clock alone take 3.11 uW of the report. OpenSTA also adds the
-typical Liberty's unconditional clock-pin group of each flip-flop on top of its state-dependent ones: a quiet
-flip-flop costs 0.45 uW in the report and 0.155 uW on the kit's transistor netlist, and without those groups the
-report gives 3.79 uW, which misses the budget as well.
+Its power in the flow's report comes from a simulated frame (knitratio/gatelevel.py). OpenSTA writes the routed
+netlist's SDF at the typical corner, and Icarus runs one product frame at 5 pF (FRAME = 00,
+rtl/bench/knitratio_sequencer_frame_tb.sv: 64 sensor ramps of 1.6084 us and 64 reference ramps of 3.6226 us,
+the convert bench's ramp times at tt, with its clock and power-on reset) on the RTL and on the routed netlist
+with the kit's cell models and that SDF. The two runs' outputs must agree before every rising edge (3471
+clocks). The gate-level run's VCD, which spans the frame from its first release to the next frame's (432 us),
+goes into OpenSTA with the kit's typical library, the flow's parasitics and the bench's 2 ns clock edges
+(flow/power.tcl), and every pin of the netlist must take its activity from it. A missing SDF or VCD, a report
+without that activity, or outputs that differ fail the bench. The figure, flow.power_typ_uw, is 5.56 uW in
+`make flow`, printed with no limit. OpenSTA adds the typical Liberty's unconditional clock-pin group of each
+flip-flop on top of its state-dependent ones, so a quiet flip-flop costs 0.45 uW in the report and 0.155 uW on
+the kit's transistor netlist. The logic's current is therefore taken on transistors, in the whole-IP bench
+below. The three attempts that took the report from 9.52 to 5.52 uW, on the sequencer before the FRAME pins,
+are recorded in signoff/attempts/sequencer_power.md.
+
+## The whole IP on transistors
+
+The whole_ip bench (knitratio/whole_ip.py, `make whole-ip`) runs the flow on the product's sequencer
+(flow/route.sh) and turns the routed netlist into the kit's standard cells on transistors (knitratio/routed.py):
+each instance becomes a call of the kit's subcircuit, and each routed net's total capacitance from the SPEF's
+D_NET line becomes one capacitor to VSSD (142 cells and 352 fF). benches/whole_ip.sp runs that netlist with the
+analog core, its drawn cells extracted, VDD and VDDD joined at one 1.2 V source through the bench's 10 ohm and
+100 pF, FRAME at 11 (N = 4) and a 5 pF sensor, from the operating point to 16 us, which is the end of the first
+whole reference cycle. The bench then runs the convert frame, with the sequencer in d_cosim on an ideal supply
+of its own, to the same time.
+
+The currents are means over the second sensor cycle and the first reference cycle, each from its release to
+the next release (19 and 35 periods at tt), weighted by their lengths as a frame of N ramps of each weights
+them. The first sensor ramp is left out, since it follows the power-on reset and no trip. Each current is fed
+into 1 nF beside 1 Mohm, which the simulator integrates with every other charge, and the extractor reads the
+mean back as C dV/dt + V/R. The trapezoid rule over the saved points of the current itself read the supply
+0.24 uA low after each release (doc/design_notes.rst). The transient runs with KLU, a 5 ns ceiling on the step
+and trtol=1, and the clock's 2 ns edges are drawn with a corner every 0.25 ns, since with a plain pulse Newton
+failed at a clock edge within the first 11 us.
+
+| figure (whole_ip) | whole IP | convert frame, d_cosim |
+|---|---|---|
+| supply current, IP (idd_ua) | 12.70 uA | |
+| logic, through VDDD (idd_logic_ua) | 2.86 uA | |
+| analog core, the difference (idd_core_ua; convert_idd_ua) | 9.84 uA | 9.87 uA |
+| second sensor ramp (sensor_ramp_us) | 1.60849 us | 1.60844 us |
+| first reference ramp (reference_ramp_us) | 3.62266 us | 3.62258 us |
+| their ratio (ratio, convert_ratio; ratio_shift_pct) | 0.444008 | 0.444003 (0.0011 %) |
+
+These are the figures of the run of `make whole-ip` on commit 4d6fccf (1910 s, 1908 s of user CPU). The clock's charge on the shared supply moves the ratio of these two ramps by
+0.0011 %. The ramps of the whole IP are released about 2 ns earlier than those of the d_cosim frame, whose
+sequencer reaches the switches through a bridge and a buffer.
+
+| supply current at tt, 1.2 V | uA | source |
+|---|---|---|
+| analog core | 9.84 | transistors, whole_ip.idd_core_ua (convert.idd_ua: 9.87) |
+| logic | 2.86 | transistors, the routed sequencer as the kit's cells with its wiring, on VDDD (whole_ip.idd_logic_ua) |
+| whole IP | 12.70 | transistors, one supply (whole_ip.idd_ua), against the specification's 12 uA and the budget's 11.5 uA |
+| logic in the flow's report | 4.63 | flow.power_typ_uw (5.56 uW) / 1.2 V, which counts each flip-flop's clock pin twice |
+
+The IP misses the specification's 12 uA, and supply_current is open in signoff/pending with its figure, as are
+the budget's rows on the IP (11.5 uA), the logic (2.5 uA) and the core (9.0 uA).
 
 ## Results
 
@@ -236,7 +305,9 @@ temperature extremes), and `make datasheet-plots` prints them with the runs that
 
 The model's shift and drift stay within 0.03% of the transistor runs' figures in the table of results.
 
-The mismatch, trim-code and crossing runs were made on the same analog netlists before the sequencer's
+None of these runs was repeated after the sequencer gained its FRAME pins and moved SEL a period into the
+reset. The transistor runs set N = 4 at the pins as before, and a swap now leaves the select gates apart for a
+period inside the reset, which no ramp time includes. The mismatch, trim-code and crossing runs were made on the same analog netlists before the sequencer's
 synchroniser lost its reset and the high-at-release check took in the first two readings, and before the
 sequencer was clock-gated and gained the three-period fault (doc/design_notes.rst). The first changes touch only
 the first release after a reset and a comparator already high at release. The clock-gated sequencer meets the
@@ -323,11 +394,11 @@ bench takes about 4 CPU minutes a corner, half of it the two transistor frames, 
 | folder | contents |
 |---|---|
 | analog/ | one leaf block a file (bias_loop, mirror, comparator, switches, ref_array), knitratio.sp that wires them, and gmid/ with the generated gm/ID tables |
-| rtl/ | knitratio_sequencer.sv, knitratio_cosim.sv (its d_cosim wrapper with four ramps a capacitor) and bench/ with the sequencer's testbench, reset test and the product frame for its power |
-| flow/ | the stock flow's configuration, SDC and hooks for the sequencer, run.sh, and the SDF and power scripts of OpenSTA |
-| benches/ | the ngspice decks, the sensor model, the converter's bench harness (converter.sp) and model/ with the model's block decks |
+| rtl/ | knitratio_sequencer.sv, knitratio_cosim.sv (its d_cosim wrapper) and bench/ with the sequencer's testbench, reset test and the product frame for its power |
+| flow/ | the stock flow's configuration, SDC and hooks for the sequencer, route.sh (the flow) and run.sh (the flow, the power and the figures), and the SDF and power scripts of OpenSTA |
+| benches/ | the ngspice decks, the sensor model, the converter's bench harness (converter.sp), the whole IP on transistors (whole_ip.sp) and model/ with the model's block decks |
 | layout/ | draw.py, the gdstk script of the drawn comparator, mirror and switches |
-| knitratio/ | the ramp-time extractor (ramps.py), the model (model.py) and its bench (model_bench.py, blocks.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the sequencer's bench runner (sequencer.py), the gate-level frame and its power report (gatelevel.py), the flow's report reader (flow.py), the check of the comparator's load coupling (coupling.py), the gm/ID table generator (gmid.py) |
+| knitratio/ | the ramp-time extractor (ramps.py), the model (model.py) and its bench (model_bench.py, blocks.py), the loop-gain reader (margin.py), the multi-case bench runner (cases.py), the sequencer's bench runner (sequencer.py), the gate-level runs and the power report (gatelevel.py), the flow's report reader (flow.py), the routed sequencer as the kit's cells on transistors (routed.py) and the whole-IP bench (whole_ip.py), the check of the comparator's load coupling (coupling.py), the gm/ID table generator (gmid.py) |
 | signoff/ | knitratio.toml, the locked knitratio.limits.toml, one configuration a drawn cell, crossings/ for the runs outside CI, the open items and the records of design attempts |
-| tests/ | pytest; tests/synthetic.py writes the waveforms with known ramp times that the extractor is tested on, cases/ holds the hand-written report excerpts of the flow tests, and faults/ the planted faults |
+| tests/ | pytest; tests/synthetic.py writes the waveforms with known ramp times that the extractor is tested on, cases/flow holds the report excerpts of the flow tests and a power report that `make flow` wrote, and faults/ the planted faults |
 | doc/ | datasheet.rst, design_review.rst (the review table), design_notes.rst (failures met, with cause and fix), the plots and their scripts (plots.py, layout_png.py) |
