@@ -179,9 +179,9 @@ capacitors at their high extreme) and ff_hot (ff, 1.32 V, 70 C, at their low ext
 extracted come from the converter with the comparator, the mirror and the switches as extracted from their
 layout, and the bias loop and the reference array as schematics with estimated wire loads. Figures marked
 model come from knitratio/model.py with parameters from block runs of the same corner. The run column names
-the run that made each figure. CI is .ci/run on a clean clone of commit c354afe, whose ``signoff run`` on
-signoff/knitratio.toml holds every row and ended in SIGNOFF PASS. The runs outside CI are make targets recorded
-in the README.
+the run that made each figure. CI is .ci/run on a clean clone of commit b983118, whose ``signoff run`` on
+signoff/knitratio.toml holds every row and ended in SIGNOFF OPEN, with the supply-current rows open in
+signoff/pending. The runs outside CI are make targets recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +196,8 @@ in the README.
      - Run
    * - Ratio against (5 pF + 0.3 pF) / Cref
      - -5 to 5 %
-     - 0.727
-     - 0.808
+     - 0.726
+     - 0.807
      - 0.662
      - extracted
      - CI, convert
@@ -205,7 +205,7 @@ in the README.
      - 0.3
      - 0.016
      - 0.007
-     - 0.032
+     - 0.033
      - extracted
      - CI, linearity
    * - Nonlinearity, 64 sensors from 2 to 12 pF (% FS)
@@ -224,30 +224,37 @@ in the README.
      - CI at tt; ``make mismatch-corners``
    * - Ratio shift from 1.08 to 1.32 V (%)
      - 0.2
-     - 0.011
-     - 0.008
+     - 0.010
+     - 0.009
      - 0.020
      - extracted
      - CI, supply
    * - Ratio drift from 0 to 70 C (%)
      - 0.3
      - 0.095
-     - 0.083
-     - 0.106
+     - 0.084
+     - 0.107
      - extracted
      - CI, temperature
-   * - Supply current of the analog core (uA)
+   * - Supply current of the whole IP (uA)
      - 12 at tt
+     - 12.70
+     -
+     -
+     - extracted, logic on transistors
+     - CI, whole_ip (missed)
+   * - Supply current of the analog core (uA)
+     - 9.0 at tt (budget)
      - 9.87
      - 8.92
      - 11.06
      - extracted
-     - CI at tt; ``make mismatch-corners``
+     - CI at tt (missed); ``make mismatch-corners``
    * - First good ramp after the supply passes 1.08 V (us)
      - 50
      - 5.12
      - 6.53
-     - 4.72
+     - 4.73
      - extracted
      - CI, startup
    * - Bias-loop phase margin (deg)
@@ -297,21 +304,21 @@ in the README.
      - 0, 0
      -
      -
-     - RTL in Icarus
+     - RTL, and the routed netlist with its slow, typical and fast SDF, in Icarus
      - CI, sequencer
    * - Sequencer routed at 8 MHz: violations, worst setup and hold slack (ns)
      - 0, 0, 0
-     - 0, 9.68, 0.11
+     - 0, 9.68, 0.13
      -
      -
      - stock flow, slow and fast corners, 5 % derate
      - CI, flow
-   * - Sequencer power at 1.2 V and 25 C, a simulated product frame at 5 pF (uW)
-     - 3.0 (the project's budget; missed)
-     - 5.52
+   * - Sequencer power at 1.2 V and 25 C in the flow's report, a simulated product frame at 5 pF (uW)
+     - none (printed)
+     - 5.56
      -
      -
-     - routed netlist, typical library, activity of a gate-level frame
+     - the kit's typical Liberty in OpenSTA
      - CI, flow
 
 The ss_cold and ff_hot figures of the ratio spread and the supply current come from ``make mismatch-corners``,

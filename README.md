@@ -66,7 +66,7 @@ by the project:
 | ngspice 45 with XSPICE d_cosim and ivlng | every bench |
 | Icarus Verilog 13 | the sequencer, through d_cosim, its benches, and its routed netlist for the power |
 | KLayout, Magic and netgen | DRC, extraction and LVS of the drawn cells, run by `signoff` |
-| IHP SG13G2 in `$PDK_ROOT` | device models (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP), the standard cell sg13g2_buf_1, and the standard cells' Verilog models for the sequencer's clock gates |
+| IHP SG13G2 in `$PDK_ROOT` | device models (cornerMOSlv, cornerMOShv, cornerRES, cornerCAP), the standard cells' SPICE (sg13g2_buf_1 in the benches, the routed sequencer in whole_ip), and their Verilog models for the sequencer's clock gates and gate-level runs |
 | the stock OpenROAD flow at `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | the sequencer from RTL to a routed block (flow/run.sh) |
 | Python 3.11 with numpy, scipy, pytest and gdstk | the ramp-time extractor, the model, the loop-gain reader, the layout script, the gm/ID tables and the tests |
 
@@ -219,8 +219,9 @@ failed at a clock edge within the first 11 us.
 | first reference ramp (reference_ramp_us) | 3.62266 us | 3.62258 us |
 | their ratio (ratio, convert_ratio; ratio_shift_pct) | 0.444008 | 0.444003 (0.0011 %) |
 
-These are the figures of the run of `make whole-ip` on commit 4d6fccf (1910 s, 1908 s of user CPU). The clock's charge on the shared supply moves the ratio of these two ramps by
-0.0011 %. The ramps of the whole IP are released about 2 ns earlier than those of the d_cosim frame, whose
+These are the figures of the run of `make whole-ip` on commit 4d6fccf (1910 s, 1908 s of user CPU), and the
+CI run of commit b983118 (Simulation time) gave the same. The ratio of the two ramps differs from the d_cosim
+frame's by 0.0011 %, which bounds what the clock's charge on the shared supply does to it. The ramps of the whole IP are released about 2 ns earlier than those of the d_cosim frame, whose
 sequencer reaches the switches through a bridge and a buffer.
 
 | supply current at tt, 1.2 V | uA | source |
@@ -237,29 +238,31 @@ the budget's rows on the IP (11.5 uA), the logic (2.5 uA) and the core (9.0 uA).
 
 The rows' figures are those of `signoff run` in the run of .ci/run on a clean clone named under Simulation time.
 The comparator, the mirror and the switches are their extracted netlists, the bias loop and the reference array
-their schematics with estimated wire loads, and the sequencer runs in Icarus through d_cosim. The mismatch rows'
-30 samples run at tt, as the rows ask.
+their schematics with estimated wire loads, and the sequencer runs in Icarus through d_cosim, except in the
+whole_ip bench, where its routed netlist runs on transistors. The mismatch rows' 30 samples run at tt, as the
+rows ask.
 
 | row (bench.figure) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conversion (convert.ratio_error_pct) | -5 to 5 % | 0.727 | 0.808 | 0.662 | met |
-| nonlinearity, 2 to 12 pF (linearity.inl_pct_fs) | 0.3 % FS | 0.016 | 0.007 | 0.032 | met, extracted cells |
+| conversion (convert.ratio_error_pct) | -5 to 5 % | 0.726 | 0.807 | 0.662 | met |
+| nonlinearity, 2 to 12 pF (linearity.inl_pct_fs) | 0.3 % FS | 0.016 | 0.007 | 0.033 | met, extracted cells |
 | mismatch spread at 5 pF (convert.ratio, sigma/mean of 30 samples) | 0.002 (stretch 0.001) | 0.000143 | | | met and stretch met at tt; ss_cold and ff_hot under Runs outside CI |
-| supply shift, 1.08 to 1.32 V (supply.shift_pct) | 0.2 % | 0.011 | 0.008 | 0.020 | met |
-| temperature drift, 0 to 70 C (temperature.drift_pct) | 0.3 % | 0.095 | 0.083 | 0.106 | met |
-| supply current (convert.idd_ua) | 12 uA at tt | 9.87 | | | met |
-| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 5.12 | 6.53 | 4.72 | met |
+| supply shift, 1.08 to 1.32 V (supply.shift_pct) | 0.2 % | 0.010 | 0.009 | 0.020 | met |
+| temperature drift, 0 to 70 C (temperature.drift_pct) | 0.3 % | 0.095 | 0.084 | 0.107 | met |
+| supply current, the whole IP from one supply (whole_ip.idd_ua) | 12 uA at tt | 12.70 | | | missed, open in signoff/pending |
+| the IP within the budget (whole_ip.idd_ua), the project's own row | 11.5 uA at tt | 12.70 | | | missed, open in signoff/pending |
+| the logic on VDDD (whole_ip.idd_logic_ua), the project's own row | 2.5 uA at tt | 2.86 | | | missed, open in signoff/pending |
+| the analog core (convert.idd_ua), the project's own row | 9.0 uA at tt | 9.87 | | | missed, open in signoff/pending |
+| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 5.12 | 6.53 | 4.73 | met |
 | bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 74.6 | 75.3 | 74.4 | met |
-| model against transistors at 2 and 12 pF (model.ratio_error_pct) | 0.2 % | 0.0076 | 0.0023 | 0.047 | met |
+| model against transistors at 2 and 12 pF (model.ratio_error_pct) | 0.2 % | 0.0078 | 0.0022 | 0.047 | met |
 | resolution over a 64-ramp frame (model.resolution_pct), an estimate from .noise | stretch 0.05 % rms | 0.0437 | 0.0442 | 0.0442 | stretch met |
-| sequencer against its cycle model (sequencer.failures) | 0 | 0 | | | met, RTL in Icarus |
-| sequencer outputs unknown after reset (sequencer.unknown_outputs) | 0 | 0 | | | met |
-| sequencer routed at 8 MHz (flow.route_violations, setup_slack_ns, hold_slack_ns) | 0, 0 ns, 0 ns | 0, 9.68, 0.106 | | | met, slow and fast corners with a 5% derate |
-| sequencer power at 1.2 V and 25 C with a simulated frame's activity (flow.power_typ_uw), the project's own row | 3.0 uW | 5.52 | | | missed, open in signoff/pending |
+| sequencer against its cycle model (sequencer.failures) | 0 | 0 | | | met, RTL and routed netlist at three SDF corners, four FRAME settings |
+| sequencer outputs unknown after reset (sequencer.unknown_outputs) | 0 | 0 | | | met, the same runs |
+| sequencer routed at 8 MHz (flow.route_violations, setup_slack_ns, hold_slack_ns) | 0, 0 ns, 0 ns | 0, 9.68, 0.131 | | | met, slow and fast corners with a 5% derate |
 
-Beside the analog core's 9.87 uA (convert.idd_ua, transistors), the sequencer draws 4.60 uA at 1.2 V in the flow's
-report (flow.power_typ_uw / 1.2 V), so the IP as these two figures add up draws 14.5 uA, over the
-specification's 12 uA, whose row holds the analog core alone. No run yet draws both from one supply.
+The whole IP draws 12.70 uA, the analog core 9.87 uA in the convert frame, and the logic 2.86 uA on its own pin
+(The whole IP on transistors, above). The flow's power report gives the logic 5.56 uW, printed with no limit.
 
 Two rows of our own hold the model's records: the comparator delay at the 2 pF slope as the model takes it
 (model.delay_ns, at most the error budget's 20 ns: 14.4, 16.9 and 12.5 ns) and the model's nonlinearity over 64
@@ -307,8 +310,8 @@ The model's shift and drift stay within 0.03% of the transistor runs' figures in
 
 None of these runs was repeated after the sequencer gained its FRAME pins and moved SEL a period into the
 reset. The transistor runs set N = 4 at the pins as before, and a swap now leaves the select gates apart for a
-period inside the reset, which no ramp time includes. The mismatch, trim-code and crossing runs were made on the same analog netlists before the sequencer's
-synchroniser lost its reset and the high-at-release check took in the first two readings, and before the
+period inside the reset, which no ramp time includes. The mismatch, trim-code and crossing runs were made on
+the same analog netlists before the sequencer's synchroniser lost its reset and the high-at-release check took in the first two readings, and before the
 sequencer was clock-gated and gained the three-period fault (doc/design_notes.rst). The first changes touch only
 the first release after a reset and a comparator already high at release. The clock-gated sequencer meets the
 same cycle model as the earlier one, apart from the three-period fault, which touches only ramps of under four
@@ -379,15 +382,19 @@ against 5 pF, as the post step did before, the same run would print -55 %.
 One convert run (60 us of simulated time, a frame and the sensor half of the next, with the drawn cells
 extracted) took 69.4 s of user CPU at tt and 68.8 s at ss_cold on one thread of this machine
 (`/usr/bin/time signoff sim signoff/knitratio.toml convert --corner C --samples 0 -j 1`, both at once on an
-otherwise idle machine).
+otherwise idle machine). One whole_ip run took 1910 s, with 1908 s of user and 20 s of system CPU (`/usr/bin/time
+signoff sim signoff/knitratio.toml whole_ip --corner tt --samples 0 -j 1` on commit 4d6fccf), most of it the
+transient on one thread. Its minutes are set to 48, 1.5 times that.
 
-The whole of CI (.ci/run on a clean clone of commit f1dd671, with an empty HOME and CI=true, on 8 cores) took
-1473 s, of which the four sign-off runs took 1438 s with 109.9 min of user and 2.2 min of system CPU time in
-their processes. The whole run used 110.6 min of user and 2.3 min of system time (bash's `time` around
-.ci/run), so on a machine with 2 cores the same CI needs about 56 min. Most of it is the mismatch rows' 30
-convert runs, the linearity, supply, temperature, startup and model benches at three corners, and the planted
-faults (373 s, most of it the model bench rerun at three corners with the comparator-bias fault). The model
-bench takes about 4 CPU minutes a corner, half of it the two transistor frames, and the flow about a minute.
+The whole of CI (.ci/run on a clean clone of commit b983118, with an empty HOME and CI=true, on 8 cores) took
+2660 s, of which the four sign-off runs took 2555 s with 142.5 min of user and 3.0 min of system CPU time in
+their processes. The whole run used 144.2 min of user and 3.1 min of system time (bash's `time` around
+.ci/run), so on a machine with 2 cores the same CI needs about 75 min. The whole_ip bench sets the length of the
+run on 8 cores: its transient alone ran from about 9 to 41 minutes into CI. The rest is mostly
+the mismatch rows' 30 convert runs, the linearity, supply, temperature, startup and model benches at three
+corners, and the planted faults (410 s, most of it the model bench rerun at three corners with the
+comparator-bias fault). The model bench takes about 4 CPU minutes a corner, half of it the two transistor
+frames, and the flow about a minute, which the flow, sequencer and whole_ip benches each run.
 
 ## Files
 

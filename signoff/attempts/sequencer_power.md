@@ -1,8 +1,10 @@
 # Sequencer power: three attempts at the logic's 3.0 uW
 
-The row sequencer_power holds flow.power_typ_uw, the routed sequencer's power at 1.2 V and 25 C in the kit's
-typical library, to the 3.0 uW (2.5 uA) that the supply budget gives the logic (knitratio architecture,
-section Budgets). The flow bench (flow/run.sh) routes the product sequencer, and knitratio/gatelevel.py runs
+The project's row sequencer_power held flow.power_typ_uw, the routed sequencer's power at 1.2 V and 25 C in
+the kit's typical library, to the 3.0 uW (2.5 uA) that the supply budget gives the logic (knitratio
+architecture, section Budgets). Since OpenSTA counts each flip-flop's clock pin twice, the row has since been
+replaced by logic_current, the logic's current on its own supply pin in the whole-IP transient, and
+flow.power_typ_uw is printed with no limit. These attempts were made on the sequencer before its FRAME pins. The flow bench (flow/run.sh) routes the product sequencer, and knitratio/gatelevel.py runs
 one product frame at 5 pF (64 sensor ramps of 1.6084 us and 64 reference ramps of 3.6226 us, the convert
 bench's ramp times at tt, 432 us from the first release to the next frame's) on the RTL and on the routed
 netlist with the kit's cell models and the netlist's SDF, checks that the two agree at every clock, and reads
