@@ -363,9 +363,10 @@ Frame length
 ------------
 
 FRAME[1:0] trades the frame's length and energy against resolution. The resolution is the model's estimate from
-.noise at tt, worst of 2 and 12 pF (``python3 -m knitratio.model`` run as in Faults, with the frame length of
-each row). The frame lasts N sensor cycles and N reference cycles of 19 and 35 periods at 5 pF, and its energy is
-the whole IP's 12.70 uA at 1.2 V over it. The energy a step is the frame's energy times the resolution.
+.noise at tt, worst of 2 and 12 pF, and the frame's length comes from the model's ramp times at 5 pF (both
+printed by ``python3 -m knitratio.model`` on the tt parameters of the run named in Faults). The frame lasts N
+sensor cycles and N reference cycles of 19 and 35 periods at 5 pF, and its energy is the whole IP's 12.70 uA at
+1.2 V over it. The energy a step is the frame's energy times the resolution.
 
 .. list-table::
    :header-rows: 1
