@@ -310,7 +310,8 @@ The model's shift and drift stay within 0.03% of the transistor runs' figures in
 
 None of these runs was repeated after the sequencer gained its FRAME pins and moved SEL a period into the
 reset. The transistor runs set N = 4 at the pins as before, and a swap now leaves the select gates apart for a
-period inside the reset, which no ramp time includes. The mismatch, trim-code and crossing runs were made on
+period inside the reset, which no ramp time includes. CI's convert, linearity, supply, temperature and startup
+figures moved by at most one unit in the last digit printed here before that change. The mismatch, trim-code and crossing runs were made on
 the same analog netlists before the sequencer's synchroniser lost its reset and the high-at-release check took in the first two readings, and before the
 sequencer was clock-gated and gained the three-period fault (doc/design_notes.rst). The first changes touch only
 the first release after a reset and a comparator already high at release. The clock-gated sequencer meets the
