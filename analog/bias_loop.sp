@@ -25,13 +25,16 @@ xload stage1 mirror_gate VSS VSS sg13_lv_nmos w=0.15u l=12u
 xstage1_cap stage1 VSS cap_cmim w=25.5u l=25.5u
 
 * output stage
-* The driver sinks 0.5 uA from a PMOS diode on PB, which the master mirrors at twice the width.
+* The driver sinks 0.29 uA at tt from a PMOS diode on PB, which the master mirrors at four times
+* the width. The driver runs at the loads' current density, so stage1 still rests at the diode's
+* voltage. Driver and diode share one current, so their gm ratio and the crossover stay where they
+* were at 0.5 uA; only the pole at PB moves down, which cost 5 degrees of phase margin.
 * No copy of PB may load stage1 or PB here: it would close a positive loop with a gain near one.
-xdriver drive stage1 VSS VSS sg13_lv_nmos w=1.5u l=12u
+xdriver drive stage1 VSS VSS sg13_lv_nmos w=0.75u l=12u
 * Cascoded because an NMOS of this kit has gm/gds near 50 at any length, and a 0.12 V supply
 * step would otherwise move the driver current by 2%.
-xdriver_cascode PB driver_cascode drive VSS sg13_lv_nmos w=1u l=1u
-xpb_diode PB PB VDD VDD sg13_lv_pmos w=2u l=2u
+xdriver_cascode PB driver_cascode drive VSS sg13_lv_nmos w=0.5u l=1u
+xpb_diode PB PB VDD VDD sg13_lv_pmos w=1u l=2u
 
 * driver cascode gate
 * Two stacked diodes on a 50 nA copy keep about 0.09 V above VDSsat for the driver at ff_hot
@@ -41,22 +44,29 @@ xdriver_cascode_top driver_cascode driver_cascode cascode_stack VSS sg13_lv_nmos
 xdriver_cascode_bottom cascode_stack cascode_stack VSS VSS sg13_lv_nmos w=0.15u l=6u
 
 * cascode bias
-* 0.25 uA copy of PB, mirrored into a strong-inversion diode from VDD
-xcascode_copy cascode_mirror PB VDD VDD sg13_lv_pmos w=1u l=2u
-xcascode_diode cascode_mirror cascode_mirror VSS VSS sg13_lv_nmos w=0.5u l=4u
-xcascode_sink PC cascode_mirror VSS VSS sg13_lv_nmos w=0.5u l=4u
-* VSG 0.73 V at 0.3 uA, one cascode VSG plus 0.28 V across the mirror's main devices
-xcascode_bias PC PC VDD VDD sg13_lv_pmos w=0.3u l=8u
+* 0.12 uA copy of PB (0.118, 0.121 and 0.124 of the master at ss_cold, tt and ff_hot). A copy
+* of the master's length at w=0.3u gave 0.086 to 0.115, since a narrow device's threshold moves
+* with the corner; at w=1u and l=5u the copy is neither narrow nor short.
+xcascode_copy cascode_mirror PB VDD VDD sg13_lv_pmos w=1u l=5u
+* The NMOS copies are 0.2u wide, and a sink that needs more takes whole fingers of that width.
+xcascode_diode cascode_mirror cascode_mirror VSS VSS sg13_lv_nmos w=0.2u l=4u
+xcascode_sink PC cascode_mirror VSS VSS sg13_lv_nmos w=0.2u l=4u
+* VSG 0.74 V at 0.125 uA: one cascode VSG plus 0.29 V across the mirror's main devices. At the
+* 0.3 uA of the first circuit the same VSG took l=8u; the length scales with the current.
+xcascode_bias PC PC VDD VDD sg13_lv_pmos w=0.3u l=20u
 
 * bias lines of their own
 * The charging output's cascode and the comparator take their bias from copies, so that the
 * ramp node's reset step and the comparator's trip don't reach PB and PC.
-xoutput_cascode_sink PCO cascode_mirror VSS VSS sg13_lv_nmos w=0.5u l=4u
-xoutput_cascode_bias PCO PCO VDD VDD sg13_lv_pmos w=0.3u l=8u
-* 1 pF holds PCO to VDD against the cascode's overlap charge at each reset
-xoutput_cascode_hold VDD PCO cap_cmim w=25.5u l=25.5u
-* 0.5 uA into the comparator's own diode
-xcomparator_sink ICMP cascode_mirror VSS VSS sg13_lv_nmos w=0.8u l=4u
+xoutput_cascode_sink PCO cascode_mirror VSS VSS sg13_lv_nmos w=0.2u l=4u
+xoutput_cascode_bias PCO PCO VDD VDD sg13_lv_pmos w=0.3u l=20u
+* 0.5 pF holds PCO to VDD against the cascode's overlap charge at each reset (about 1 mV of
+* kick, settling with 0.6 us). 1 pF at 0.12 uA took 8 us to slew PCO at power-on, which
+* doubled the start-up time at ss_cold.
+xoutput_cascode_hold VDD PCO cap_cmim w=18.2u l=18.2u
+* 0.26 uA into the comparator's own diode (0.23 at ss_cold, 0.31 at ff_hot), two fingers of the
+* cascode diode's width. A single 0.4u device gave a current that fell from ss_cold to ff_hot.
+xcomparator_sink ICMP cascode_mirror VSS VSS sg13_lv_nmos w=0.4u l=4u ng=2
 
 * start-up
 * The long PMOS pair on VTH pulls start_sense up at all times (60 nA at tt). Once the
@@ -66,7 +76,8 @@ xcomparator_sink ICMP cascode_mirror VSS VSS sg13_lv_nmos w=0.8u l=4u
 * the current at ss_cold, and the first stage then took 40 us to charge Cc from its small tail.
 xstart_load_top start_stack VTH VDD VDD sg13_lv_pmos w=0.15u l=20u
 xstart_load start_sense VTH start_stack VDD sg13_lv_pmos w=0.15u l=20u
-xstart_sink start_sense cascode_mirror VSS VSS sg13_lv_nmos w=1u l=4u
+* five fingers of the cascode diode, 0.6 uA once the cascode bias runs against the 60 nA sense
+xstart_sink start_sense cascode_mirror VSS VSS sg13_lv_nmos w=1u l=4u ng=5
 xstart_push VDD start_sense stage1 VSS sg13_lv_nmos w=0.5u l=1u
 xstart_cascode VDD start_sense driver_cascode VSS sg13_lv_nmos w=0.15u l=1u
 

@@ -13,7 +13,7 @@ rsupply supply vdd 1
 vsense vdd vdd_cmp 0
 
 * bias current, as the bias loop's sink draws it
-ibias ibias 0 0.5u
+ibias ibias 0 0.25u
 
 * threshold with the bias loop's decoupling
 vth th_source 0 0.3

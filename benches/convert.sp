@@ -24,6 +24,11 @@ xsensor sens 0 sensor c={csensor} leak={leak} series={series}
 xreference reference_top 0 0 0 0 vddl ref_array
 vreference reference_top 0 pwl(0 0 0.5u 0 3.5u 0.3 3.6u 0.3)
 
+* 1 Tohm from every node to ground, as in the model's decks, gives any node without a DC path a
+* level and draws about a picoampere from each. Without it the 12 pF frame at ss, 0 C and 1.32 V
+* stopped with 'timestep too small' at a clock edge 21.3 us in, inside a reset; abstol=1e-13 or
+* reltol=5e-5 also let that run through, and trtol=1 or maxord=2 did not.
+.option rshunt=1e12
 .tran 5n {tstop}
 
 .control

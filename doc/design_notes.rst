@@ -63,6 +63,20 @@ Comparator sink drew more than planned
    11.7 uA at tt against the 12 uA limit. At 1.6 times the diode's width the sink carries 0.52 uA and the
    converter draws 10.2 uA.
 
+Narrow bias copies moved with the corner
+   The first cut at the core's 9.0 uA took the cascode copy of PB down to 0.1 uA as a w=0.3u copy of the
+   master's length, with an NMOS mirror of 0.2u devices. The copy carried 0.086, 0.098 and 0.115 of the
+   master's current at ss_cold, tt and ff_hot, against 0.284 to 0.302 for the first circuit's w=1u copy, and a
+   single 0.4u comparator sink carried less at ff_hot than at ss_cold. The comparator's tails would have
+   spread from 2.24 to 3.86 uA. The copy is now w=1u l=5u (0.118 to 0.124 of the master), and every NMOS copy
+   is a whole number of fingers of the cascode diode's 0.2u (signoff/attempts/core_current.md, attempt 1).
+
+PCO slow at power-on
+   With PC and PCO at 0.12 uA the start-up bench at ss_cold gave its first good ramp 14.3 us after t0, against
+   6.5 us before. PCO's 1 pF starts at VDD and its sink slews it at 0.09 uA for about 8 us, so the first ramp
+   lasted 5.4 us and the next two were 1% and 0.2% long. 0.5 pF halves that, and settles a reset's kick as
+   fast as 1 pF at 0.3 uA did: 9.4 us (attempt 3).
+
 Comparator
 ----------
 
@@ -285,6 +299,14 @@ Count gate over its fanout limit
    14, against the Liberty's limit of eight on sg13g2_lgcp_1. The flow's finish report counted one max
    fanout violation in both, which no row reads. The frame's registers and the reset synchroniser now have
    a gate of their own beside the ramp count's, both on the state clock.
+
+Timestep too small in the 12 pF frame at ss and 1.32 V
+   After the core's current work the supply bench's 12 pF frame at ss, 0 C and 1.32 V stopped with
+   'timestep too small' at 21.3 us, at a clock edge inside a reset, with the cause unrecorded; the same frame
+   had run before the change. The deck run alone with one option added: abstol=1e-13, reltol=5e-5 or
+   rshunt=1e12 each let it through, and trtol=1 or maxord=2 did not. The convert deck, which every frame
+   bench builds on, now puts 1 Tohm from every node to ground, as the model's decks already did. Those were
+   runs of the case's own deck, not kept.
 
 Model
 -----

@@ -139,8 +139,9 @@ last column names the test or run that covers each finding.
        jumped from 0.300 to 0.337 V at each trip, dipped to 0.266 V after each reset, and the two paths were
        charged with currents 0.06% apart.
      - risks nonlinearity and model_agreement
-     - The comparator takes 0.5 uA into a diode of its own (IBIAS), and the charging cascode takes PCO, a copy
-       of PC held to VDD by 1 pF.
+     - The comparator takes its bias into a diode of its own (IBIAS), and the charging cascode takes PCO, a
+       copy of PC held to VDD by a capacitor (0.26 uA and 0.5 pF since the core's current work; the bias
+       nodes at each event are in signoff/attempts/core_current.md).
      - convert bench, which prints FB at each release and its mean over each path (fb_path_pct).
    * - R5
      - The convert figures came from the first frame after power-on, whose first ramp follows no trip
@@ -257,8 +258,8 @@ at tt. Row D4 is answered by work not built yet and says so.
        count on a gate of its own. The supply_current row now holds the whole IP on transistors from one
        supply (whole_ip.idd_ua), with the logic's share on its own pin (whole_ip.idd_logic_ua) and the core's
        in the convert frame (convert.idd_ua), each against its budget.
-     - whole_ip bench at tt (supply_current, ip_current, logic_current) and convert (core_current), open in
-       signoff/pending with their figures until the logic and the core meet their budgets.
+     - whole_ip bench at tt (supply_current, ip_current, logic_current) and convert (core_current); the logic
+       and the core meet their budgets (figures in the README, from CI).
    * - D2
      - The logic's drivers hang on an ideal supply of their own, so no run sees the clock's charge on the
        core's supply.
@@ -344,8 +345,12 @@ facts. Rows P2 and P3 are answered by work not built yet and say so.
      - risks the IP's supply current
      - The ramp count on a gate of its own, the reset counted by the divider so that the state clock opens in
        RESET only at the release edge, a Gray-coded divider, and a clock tree on the free clock alone. The
-       logic's budget is now held on transistors, on its own supply pin in the whole_ip bench (W4).
-     - whole_ip bench: logic_current, open in signoff/pending with its figure.
+       logic's budget is now held on transistors, on its own supply pin in the whole_ip bench (W4). The
+       analog core gives up 1.23 uA: PC, PCO and their PMOS copy run at 0.12 uA in place of 0.3 uA, the
+       comparator's diode at 0.26 uA in place of 0.5 uA with half its width (the tails keep 2.7 uA), and the
+       loop's driver at half its current (signoff/attempts/core_current.md).
+     - convert bench at tt: core_current; whole_ip bench at tt: logic_current, ip_current and supply_current
+       (figures in the README, from CI).
    * - P5
      - The whole-IP bench with about 1,400 logic MOSFETs is too slow for CI as first planned.
      - blocks the whole-IP row; risks CI's 30 minutes

@@ -133,7 +133,7 @@ def bench(variant):
         f"* {variant}",
         f"vsupply_{variant} supply_{variant} 0 {{vsup}}",
         f"rsupply_{variant} supply_{variant} vdd_{variant} 1",
-        f"ibias_{variant} ibias_{variant} 0 0.5u",
+        f"ibias_{variant} ibias_{variant} 0 0.25u",
         f"vth_{variant} th_{variant} 0 0.3",
         f"rth_{variant} th_{variant} inn_{variant} 10k",
         f"xdecouple_{variant} inn_{variant} 0 cap_cmim w=36u l=36u",

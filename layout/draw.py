@@ -208,7 +208,7 @@ def stripe(drawing, x0, y, length):
 
 # comparator
 COMPARATOR = {  # name: (w, l, fingers)
-    "bias_diode": (2, 2, 1),
+    "bias_diode": (1, 2, 1),
     "tail1": (12, 2, 2),
     "tail2": (12, 2, 2),
     "pull_up": (8, 2, 2),

@@ -88,7 +88,7 @@ figure with its source, schematic, extracted layout or model.
 | switches | select gates for SENS and REF, reset gate with its charge dummy, idle clamps, gate drivers | VDD VSS RAMP SENS REF RST SEL | yes |
 | ref_array | 52 cap_cmim units and four binary trim groups switched at the bottom plate by thick-oxide switches | REF VSS T0 T1 T2 T3 | no |
 
-The bias loop's first stage is a PMOS pair on a 0.1 uA tail. It drives a cascoded NMOS that sinks 0.5 uA from a
+The bias loop's first stage is a PMOS pair on a 0.1 uA tail. It drives a cascoded NMOS that sinks 0.29 uA from a
 PMOS diode on PB, and the master mirrors that diode. PB therefore follows VDD by itself, and the compensation
 capacitor (1 pF) goes from the first stage's output to ground, so a slow supply rise or a supply step drives no
 current through it. The specification describes the loop as a Miller OTA. The first circuit had a Miller
@@ -362,7 +362,7 @@ The comparator's delay at the 2 pF slope changes by at most 0.88 ns from 1.08 to
 part, the intercept of delay against capacitance, moves by 0.18, 0.02 and 0.40 ns at tt, ss_cold and ff_hot. The
 extraction leaves out the coupling between the comparator's interleaved load resistors (a 'tool:' row in
 signoff/pending). `python3 -m knitratio.coupling CORNER` puts it back on the schematic comparator and adds
-1.13 ns (tt) and 1.32 ns (ss_cold) to the 2 pF delay, within 0.015 ns the same at both supplies.
+1.14 ns (tt) and 1.32 ns (ss_cold) to the 2 pF delay, within 0.015 ns the same at both supplies.
 
 The supply_step bench steps the supply by 0.12 V toward the middle of the range with 1 us edges, under a
 reference ramp and back under a sensor ramp, and compares every ramp with its capacitor's settled time. The
