@@ -179,9 +179,9 @@ capacitors at their high extreme) and ff_hot (ff, 1.32 V, 70 C, at their low ext
 extracted come from the converter with the comparator, the mirror and the switches as extracted from their
 layout, and the bias loop and the reference array as schematics with estimated wire loads. Figures marked
 model come from knitratio/model.py with parameters from block runs of the same corner. The run column names
-the run that made each figure. CI is .ci/run on a clean clone of commit 79e093c, whose ``signoff run`` on
-signoff/knitratio.toml holds every row and ended in SIGNOFF OPEN, with the supply-current rows open in
-signoff/pending. The runs outside CI are make targets recorded in the README.
+the run that made each figure. CI is .ci/run on a clean clone of commit 5b49fb4, whose ``signoff run`` on
+signoff/knitratio.toml holds every row and ended in SIGNOFF PASS. The runs outside CI are make targets recorded
+in the README.
 
 .. list-table::
    :header-rows: 1
@@ -196,93 +196,93 @@ signoff/pending. The runs outside CI are make targets recorded in the README.
      - Run
    * - Ratio against (5 pF + 0.3 pF) / Cref
      - -5 to 5 %
-     - 0.726
-     - 0.807
-     - 0.662
+     - 0.728
+     - 0.815
+     - 0.660
      - extracted
      - CI, convert
    * - Nonlinearity, 2 to 12 pF in 2 pF steps (% FS)
      - 0.3
-     - 0.016
-     - 0.007
-     - 0.033
+     - 0.014
+     - 0.005
+     - 0.030
      - extracted
      - CI, linearity
    * - Nonlinearity, 64 sensors from 2 to 12 pF (% FS)
      - 0.3
-     - 0.018
-     - 0.010
-     - 0.038
+     - 0.017
+     - 0.008
+     - 0.036
      - model
      - CI, model
    * - Ratio spread at 5 pF, 3 sigma of 30 mismatch samples (%)
      - 0.6 (stretch 0.3)
-     - 0.043
-     - 0.055
-     - 0.105
+     - 0.048
+     - 0.064
+     - 0.106
      - extracted
      - CI at tt; ``make mismatch-corners``
    * - Ratio shift from 1.08 to 1.32 V (%)
      - 0.2
-     - 0.010
-     - 0.009
-     - 0.020
+     - 0.016
+     - 0.013
+     - 0.027
      - extracted
      - CI, supply
    * - Ratio drift from 0 to 70 C (%)
      - 0.3
      - 0.095
-     - 0.084
-     - 0.107
+     - 0.076
+     - 0.104
      - extracted
      - CI, temperature
    * - Supply current of the whole IP (uA)
      - 12 at tt
-     - 12.25
+     - 11.01
      -
      -
      - extracted, logic on transistors
-     - CI, whole_ip (missed)
+     - CI, whole_ip
    * - Supply current of the analog core (uA)
      - 9.0 at tt (budget)
-     - 9.87
-     - 8.92
-     - 11.06
+     - 8.64
+     - 7.59
+     - 9.86
      - extracted
-     - CI at tt (missed); ``make mismatch-corners``
+     - CI, convert
    * - First good ramp after the supply passes 1.08 V (us)
      - 50
-     - 5.12
-     - 6.53
-     - 4.73
+     - 7.50
+     - 9.40
+     - 5.79
      - extracted
      - CI, startup
    * - Bias-loop phase margin (deg)
      - 55
-     - 74.6
-     - 75.3
-     - 74.4
+     - 69.5
+     - 70.5
+     - 69.1
      - schematic loop, extracted loads
      - CI, loop_gain
    * - Model against transistors, ratio at 2 and 12 pF (%)
      - 0.2
-     - 0.008
+     - 0.009
      - 0.002
-     - 0.047
+     - 0.049
      - model and extracted
      - CI, model
    * - Resolution over a 64-ramp frame, worst of 2 and 12 pF (% rms)
      - stretch 0.05
-     - 0.044
-     - 0.044
-     - 0.044
+     - 0.045
+     - 0.045
+     - 0.045
      - model, estimate from .noise
      - CI, model
    * - Comparator delay at the 2 pF slope (ns)
      - 20
-     - 14.4
-     - 16.9
-     - 12.5
+     - 14.7
+     - 17.5
+     - 12.6
      - model parameter, extracted comparator
      - CI, model
    * - Charging current (uA)
@@ -321,8 +321,7 @@ signoff/pending. The runs outside CI are make targets recorded in the README.
      - the kit's typical Liberty in OpenSTA
      - CI, flow
 
-The ss_cold and ff_hot figures of the ratio spread and the supply current come from ``make mismatch-corners``,
-run before the sequencer's last change, which no measured frame touches (see the README). The stretch row on
+The ss_cold and ff_hot figures of the ratio spread come from ``make mismatch-corners`` on commit 5b49fb4. The stretch row on
 the ratio spread is met at all three corners. The resolution's stretch row is met at all
 three corners as an estimate. ngspice's transient runs carry no device noise and it has no periodic noise
 analysis, so the resolution comes from .noise runs of the comparator and the charging current, weighted by the
@@ -343,18 +342,21 @@ one reference cycle as a frame weights them:
    * - Supply current at tt, 1.2 V
      - uA
      - Source and run
-   * - Analog core
-     - 9.84
-     - transistors, drawn cells extracted: whole_ip.idd_core_ua, CI (convert.idd_ua 9.87)
-   * - Logic, on VDDD
+   * - Analog core (budget 9.0)
+     - 8.61
+     - transistors, drawn cells extracted: whole_ip.idd_core_ua, CI (convert.idd_ua 8.64, the core_current row)
+   * - Logic, on VDDD (budget 2.5)
      - 2.40
      - transistors, routed netlist as the kit's cells with its wiring: whole_ip.idd_logic_ua, CI
-   * - Whole IP
-     - 12.25
+   * - Whole IP (budget 11.5, specification 12)
+     - 11.01
      - transistors, one supply: whole_ip.idd_ua, CI
+   * - Logic in the flow's report
+     - 4.14
+     - the flow's report: flow.power_typ_uw (4.97 uW) / 1.2 V, CI; printed with no limit
 
-The IP misses the specification's 12 uA (supply_current, open in signoff/pending), and the core misses its
-share of the 11.5 uA budget, 9.0 uA, while the logic meets its 2.5 uA. The flow's power report gives the logic
+The IP meets the specification's 12 uA and the budget's 11.5 uA, the core its 9.0 uA and the logic its 2.5 uA.
+The flow's power report gives the logic
 4.97 uW (4.14 uA), since OpenSTA adds each flip-flop's unconditional clock-pin group of the Liberty to its
 state-dependent ones. A quiet flip-flop costs 0.45 uW in the report and 0.155 uW on the kit's transistors, so
 the report is printed with no limit.
@@ -364,9 +366,12 @@ Frame length
 
 FRAME[1:0] trades the frame's length and energy against resolution. The resolution is the model's estimate from
 .noise at tt, worst of 2 and 12 pF, and the frame's length comes from the model's ramp times at 5 pF (both
-printed by ``python3 -m knitratio.model`` on the tt parameters of the run named in Faults). The frame lasts N
-sensor cycles and N reference cycles of 19 and 35 periods at 5 pF, and its energy is the whole IP's 12.25 uA at
-1.2 V over it. The energy a step is the frame's energy times the resolution.
+printed by ``python3 -m knitratio.model`` on the tt parameters of CI's model bench). The frame lasts N sensor
+cycles and N reference cycles of 19 and 35 periods of 125 ns at 5 pF, and its energy is the whole IP's 11.01 uA
+(CI, whole_ip) at 1.2 V over it. The energy a step is the frame's energy over the number of steps that the
+resolution gives it, 1 / resolution, which is the frame's energy times the resolution. For the product frame:
+64 x (19 + 35) x 125 ns = 432 us; 11.01 uA x 1.2 V x 432 us = 5.71 nJ; 1 / 0.000445 = 2247 steps; 5.71 nJ /
+2247 = 2.54 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -379,24 +384,24 @@ sensor cycles and N reference cycles of 19 and 35 periods at 5 pF, and its energ
      - Energy a step (pJ)
    * - 11, 4
      - 27
-     - 0.0978
-     - 0.40
-     - 0.39
+     - 0.1036
+     - 0.36
+     - 0.37
    * - 01, 16
      - 108
-     - 0.0587
-     - 1.59
-     - 0.93
+     - 0.0611
+     - 1.43
+     - 0.87
    * - 00, 64
      - 432
-     - 0.0437
-     - 6.35
-     - 2.77
+     - 0.0445
+     - 5.71
+     - 2.54
    * - 10, 256
      - 1728
-     - 0.0391
-     - 25.39
-     - 9.93
+     - 0.0393
+     - 22.84
+     - 8.98
 
 Sensitivities
 -------------
@@ -520,8 +525,10 @@ The records that are too long for CI come from the model, at each corner's suppl
 (``make model-records``, the model bench without its transistor frames). Over 64 sensors from 2 to 12 pF the
 model's nonlinearity is 0.018, 0.010 and 0.038 % FS at tt, ss_cold and ff_hot. Its ratio shift from 1.08 to
 1.32 V is 0.021, 0.003 and 0.036 %, and its drift from 0 to 70 C 0.098, 0.088 and 0.131 %, within 0.03 % of the
-transistor runs' figures in the table above. The plots below name the runs that made them and are written by
-doc/plots.py (``make datasheet-plots``).
+transistor runs' figures in the table before the analog core's current work (commit 5b49fb4). These records and
+the plots below come from runs on the netlists before that work, which were not repeated on it; CI's rows moved
+by at most 0.008 % (shift and drift) and 0.002 % FS (nonlinearity over 64 sensors) with it. The plots name the
+runs that made them and are written by doc/plots.py (``make datasheet-plots``).
 
 .. image:: ratio.png
 
@@ -548,6 +555,5 @@ Open items
 
 The extraction leaves out the coupling between the comparator's interleaved load resistors, which adds about
 1.1 ns (tt) and 1.3 ns (ss_cold) to the 2 pF delay on the schematic (``python3 -m knitratio.coupling``). The
-IP's 12.25 uA is over the specification's 12 uA, and the analog core (9.87 uA) is over its budget of
-9.0 uA. The logic (2.40 uA) meets its 2.5 uA. The bias loop and the reference array are not drawn, so every
+IP's 11.01 uA meets the specification's 12 uA and the budget's 11.5 uA. The bias loop and the reference array are not drawn, so every
 row is labelled on the schematic. Every open item is listed in signoff/pending.

@@ -109,8 +109,8 @@ substrate on a floating node (about 1 fF from FB and PB together).
 
 | drawn cell (row) | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| comparator: delay at the 2 pF slope, 1.08 V (comparator.td_2p_1v08_ns) | 20 ns | 14.71 | 16.43 | 13.19 |
-| comparator: the same at 1.32 V (comparator.td_2p_1v32_ns) | 20 ns | 14.15 | 15.55 | 12.78 |
+| comparator: delay at the 2 pF slope, 1.08 V, bias 0.25 uA (comparator.td_2p_1v08_ns) | 20 ns | 15.15 | 16.82 | 13.66 |
+| comparator: the same at 1.32 V (comparator.td_2p_1v32_ns) | 20 ns | 14.58 | 15.94 | 13.25 |
 | mirror: output against master, RAMP at 0.3 V, master into 300 kohm of rppd (mirror.ratio_error_pct) | -1 to 1 % | 0.0004 | 0.0019 | -0.0003 |
 | switches: select gate at 0.3 V, sensor and reference (switches.rsw_sens_ohm, rsw_ref_ohm) | 1000 ohm | 323 | 658 | 235 |
 
@@ -217,27 +217,39 @@ failed at a clock edge within the first 11 us.
 
 | figure (whole_ip) | whole IP | convert frame, d_cosim |
 |---|---|---|
-| supply current, IP (idd_ua) | 12.25 uA | |
+| supply current, IP (idd_ua) | 11.01 uA | |
 | logic, through VDDD (idd_logic_ua) | 2.40 uA | |
-| analog core, the difference (idd_core_ua; convert_idd_ua) | 9.84 uA | 9.87 uA |
-| second sensor ramp (sensor_ramp_us) | 1.60848 us | 1.60844 us |
-| first reference ramp (reference_ramp_us) | 3.62266 us | 3.62258 us |
-| their ratio (ratio, convert_ratio; ratio_shift_pct) | 0.444007 | 0.444003 (0.0008 %) |
+| analog core, the difference (idd_core_ua; convert_idd_ua) | 8.61 uA | 8.64 uA |
+| second sensor ramp (sensor_ramp_us) | 1.60876 us | 1.60870 us |
+| first reference ramp (reference_ramp_us) | 3.62321 us | 3.62317 us |
+| their ratio (ratio, convert_ratio; ratio_shift_pct) | 0.444014 | 0.444002 (0.0028 %) |
 
-These are the figures of the CI run of commit 79e093c (Simulation time), in which the bench took about 30
-minutes. The ratio of the two ramps differs from the d_cosim frame's by 0.0008 %, which bounds what the
+These are the figures of the CI run of commit 5b49fb4 (Simulation time), in which the bench took about 27
+minutes. The ratio of the two ramps differs from the d_cosim frame's by 0.0028 %, which bounds what the
 clock's charge on the shared supply does to it. The ramps of the whole IP are released about 2 ns earlier than those of the d_cosim frame, whose
 sequencer reaches the switches through a bridge and a buffer.
 
 | supply current at tt, 1.2 V | uA | source |
 |---|---|---|
-| analog core | 9.84 | transistors, whole_ip.idd_core_ua (convert.idd_ua: 9.87) |
-| logic | 2.40 | transistors, the routed sequencer as the kit's cells with its wiring, on VDDD (whole_ip.idd_logic_ua) |
-| whole IP | 12.25 | transistors, one supply (whole_ip.idd_ua), against the specification's 12 uA and the budget's 11.5 uA |
-| logic in the flow's report | 4.14 | flow.power_typ_uw (4.97 uW) / 1.2 V, which counts each flip-flop's clock pin twice |
+| part | supply current at tt, 1.2 V (uA) | budget (uA) | source | run |
+|---|---|---|---|---|
+| analog core | 8.61 | 9.0 | transistors, drawn cells extracted, whole_ip.idd_core_ua (convert.idd_ua: 8.64, the core_current row) | CI of 5b49fb4, whole_ip and convert |
+| logic | 2.40 | 2.5 | transistors, the routed sequencer as the kit's cells with its wiring, on VDDD (whole_ip.idd_logic_ua) | CI of 5b49fb4, whole_ip |
+| whole IP | 11.01 | 11.5 (specification: 12) | transistors, one supply (whole_ip.idd_ua), the supply_current and ip_current rows | CI of 5b49fb4, whole_ip |
+| logic in the flow's report | 4.14 | none (printed) | the flow's report, flow.power_typ_uw (4.97 uW) / 1.2 V, which counts each flip-flop's clock pin twice | CI of 5b49fb4, flow |
 
-The logic meets its 2.5 uA. The IP misses the specification's 12 uA, and supply_current is open in
-signoff/pending with its figure, as are the budget's rows on the IP (11.5 uA) and the core (9.0 uA).
+The IP meets the specification's 12 uA and the budget's 11.5 uA, the core its 9.0 uA and the logic its 2.5 uA.
+The core gave up 1.23 uA in the convert frame (9.87 to 8.64 uA): PC, PCO and their PMOS copy run at 0.12 uA in
+place of 0.3 uA, the comparator's diode at 0.26 uA in place of 0.5 uA with half its width, the loop's driver at
+half its current, and PCO's hold capacitor is 0.5 pF. Each attempt, the bias nodes at each trip, reset and
+release, and every device's margin at the corners are in signoff/attempts/core_current.md.
+
+The energy of a conversion step is a product frame's energy over the number of steps that the model's
+resolution gives it. A product frame (N = 64) at 5 pF lasts 64 x (19 + 35) periods of 125 ns = 432 us, so it takes
+11.01 uA x 1.2 V x 432 us = 5.71 nJ. The model's resolution of that frame is 0.0445 % rms at tt, or 1 / 0.000445 =
+2247 steps, so a step costs 5.71 nJ / 2247 = 2.54 pJ. (The frame's length and the resolution are those that
+`python3 -m knitratio.model` prints on the tt parameters of the CI run's model bench; the resolution row's
+0.04453 % is the worst of 2 and 12 pF.) The datasheet gives the same for every FRAME setting.
 
 ## Results
 
@@ -249,43 +261,44 @@ rows ask.
 
 | row (bench.figure) | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| conversion (convert.ratio_error_pct) | -5 to 5 % | 0.726 | 0.807 | 0.662 | met |
-| nonlinearity, 2 to 12 pF (linearity.inl_pct_fs) | 0.3 % FS | 0.016 | 0.007 | 0.033 | met, extracted cells |
-| mismatch spread at 5 pF (convert.ratio, sigma/mean of 30 samples) | 0.002 (stretch 0.001) | 0.000143 | | | met and stretch met at tt; ss_cold and ff_hot under Runs outside CI |
-| supply shift, 1.08 to 1.32 V (supply.shift_pct) | 0.2 % | 0.010 | 0.009 | 0.020 | met |
-| temperature drift, 0 to 70 C (temperature.drift_pct) | 0.3 % | 0.095 | 0.084 | 0.107 | met |
-| supply current, the whole IP from one supply (whole_ip.idd_ua) | 12 uA at tt | 12.25 | | | missed, open in signoff/pending |
-| the IP within the budget (whole_ip.idd_ua), the project's own row | 11.5 uA at tt | 12.25 | | | missed, open in signoff/pending |
+| conversion (convert.ratio_error_pct) | -5 to 5 % | 0.728 | 0.815 | 0.660 | met |
+| nonlinearity, 2 to 12 pF (linearity.inl_pct_fs) | 0.3 % FS | 0.014 | 0.005 | 0.030 | met, extracted cells |
+| mismatch spread at 5 pF (convert.ratio, sigma/mean of 30 samples) | 0.002 (stretch 0.001) | 0.000161 | | | met and stretch met at tt; ss_cold and ff_hot under Runs outside CI |
+| supply shift, 1.08 to 1.32 V (supply.shift_pct) | 0.2 % | 0.016 | 0.013 | 0.027 | met |
+| temperature drift, 0 to 70 C (temperature.drift_pct) | 0.3 % | 0.095 | 0.076 | 0.104 | met |
+| supply current, the whole IP from one supply (whole_ip.idd_ua) | 12 uA at tt | 11.01 | | | met, the routed netlist on transistors |
+| the IP within the budget (whole_ip.idd_ua), the project's own row | 11.5 uA at tt | 11.01 | | | met |
 | the logic on VDDD (whole_ip.idd_logic_ua), the project's own row | 2.5 uA at tt | 2.40 | | | met, the routed netlist on transistors |
-| the analog core (convert.idd_ua), the project's own row | 9.0 uA at tt | 9.87 | | | missed, open in signoff/pending |
-| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 5.12 | 6.53 | 4.73 | met |
-| bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 74.6 | 75.3 | 74.4 | met |
-| model against transistors at 2 and 12 pF (model.ratio_error_pct) | 0.2 % | 0.0078 | 0.0022 | 0.047 | met |
-| resolution over a 64-ramp frame (model.resolution_pct), an estimate from .noise | stretch 0.05 % rms | 0.0437 | 0.0442 | 0.0442 | stretch met |
+| the analog core (convert.idd_ua), the project's own row | 9.0 uA at tt | 8.64 | | | met |
+| first good ramp after 1.08 V (startup.first_ramp_us) | 50 us | 7.50 | 9.40 | 5.79 | met |
+| bias-loop phase margin (loop_gain.pm_deg) | 55 deg | 69.5 | 70.5 | 69.1 | met |
+| model against transistors at 2 and 12 pF (model.ratio_error_pct) | 0.2 % | 0.0088 | 0.0021 | 0.049 | met |
+| resolution over a 64-ramp frame (model.resolution_pct), an estimate from .noise | stretch 0.05 % rms | 0.0445 | 0.0450 | 0.0450 | stretch met |
 | sequencer against its cycle model (sequencer.failures) | 0 | 0 | | | met, RTL and routed netlist at three SDF corners, four FRAME settings |
 | sequencer outputs unknown after reset (sequencer.unknown_outputs) | 0 | 0 | | | met, the same runs |
 | sequencer routed at 8 MHz (flow.route_violations, setup_slack_ns, hold_slack_ns) | 0, 0 ns, 0 ns | 0, 9.66, 0.058 | | | met, slow and fast corners with a 5% derate |
 
-The whole IP draws 12.25 uA, the analog core 9.87 uA in the convert frame, and the logic 2.40 uA on its own pin
+The whole IP draws 11.01 uA, the analog core 8.64 uA in the convert frame, and the logic 2.40 uA on its own pin
 (The whole IP on transistors, above). The flow's power report gives the logic 4.97 uW, printed with no limit.
 
 Two rows of our own hold the model's records: the comparator delay at the 2 pF slope as the model takes it
-(model.delay_ns, at most the error budget's 20 ns: 14.4, 16.9 and 12.5 ns) and the model's nonlinearity over 64
-sensors from 2 to 12 pF (model.inl_pct_fs, at most the specification's 0.3% FS: 0.018, 0.010 and 0.038). The
+(model.delay_ns, at most the error budget's 20 ns: 14.7, 17.5 and 12.6 ns) and the model's nonlinearity over 64
+sensors from 2 to 12 pF (model.inl_pct_fs, at most the specification's 0.3% FS: 0.017, 0.008 and 0.036). The
 datasheet has the model's sensitivities and plots.
 
-At tt, the frame of 5 pF gives Tsens = 1.6084 us and Tref = 3.6226 us. The ratio is 0.4440 against
-(5 pF + 0.3 pF) / Cref = 5.3 / 12.024 = 0.4408. The difference is the ramp node's own capacitance (41 fF with the
-comparator's input), the release charge and the comparator delay, which the model accounts for (0.44404). The master current's voltage across R_SET, averaged over each ramp, agrees
+At tt, the frame of 5 pF gives Tsens = 1.6087 us and Tref = 3.6232 us. The ratio is 0.4440 against
+(5 pF + 0.3 pF) / Cref = 5.3 / 12.024 = 0.4408. The difference is the ramp node's own capacitance (40 fF with the
+comparator's input), the release charge and the comparator delay, which the model accounts for (0.44405). The master current's voltage across R_SET, averaged over each ramp, agrees
 between the two paths to 0.0004% (convert.fb_path_pct), so the comparator's trips and the resets no longer
 reach the charging current.
 
 The start-up figure is the worst of three cases: the supply rising from zero in 10 us, the supply already up
 with the loop held in its zero-current state (PB, PC and ICMP at VDD, every other node discharged), and a supply
 that reaches 1.0 V in 10 us and then rises at 1.2 V/ms through the whole operating range. The first good ramp
-ends 3.50, 4.65 and 3.29 us (tt, ss_cold, ff_hot) after t0 in the rise from zero, 5.12, 6.53 and 4.72 us in the
-held case and 0.72, 0.61 and 0.69 us in the slow rise, with no ramp timed out. The supply current at ss_cold and
-ff_hot, which no row asks for, is 8.92 and 11.06 uA (convert runs of `make mismatch-corners` without mismatch).
+ends 6.12, 7.65 and 5.79 us (tt, ss_cold, ff_hot) after t0 in the rise from zero, 7.50, 9.40 and 4.60 us in the
+held case and 1.47, 0.98 and 0.94 us in the slow rise, with no ramp timed out. These are longer than before the
+core's current work (5.12, 6.53 and 4.73 us at worst), since PC and PCO now settle on 0.12 uA. The supply current
+at ss_cold and ff_hot, which no row asks for, is 7.59 and 9.86 uA (CI's convert runs at those corners).
 
 ### Runs outside CI
 
@@ -294,7 +307,7 @@ misses too.
 
 | target and command | figure | ss_cold | ff_hot | status |
 |---|---|---|---|---|
-| `make mismatch-corners` (`signoff sim signoff/knitratio.toml convert --corner C --samples 30`) | convert.ratio, sigma/mean of 30 samples | 0.000183 | 0.000350 | met, stretch met at both |
+| `make mismatch-corners` (`signoff sim signoff/knitratio.toml convert --corner C --samples 30`) | convert.ratio, sigma/mean of 30 samples | 0.000214 | 0.000352 | met, stretch met at both (run on commit 5b49fb4) |
 | `make trim-codes` (`signoff sim signoff/knitratio.toml temperature --corner ss_cold,ff_hot --at code=0,8,15`) | temperature.drift_pct at code 0 / 8 / 15 | 0.072 / 0.083 / 0.091 | 0.092 / 0.106 / 0.118 | met |
 | `make crossings` (`signoff sim signoff/crossings/passives.toml convert temperature`) | convert.ratio_error_pct | 0.584 (ss with res and cap bcs) | 0.893 (ff with res and cap wcs) | met |
 | | temperature.drift_pct | 0.087 | 0.102 | met |
@@ -313,7 +326,13 @@ temperature extremes), and `make datasheet-plots` prints them with the runs that
 
 The model's shift and drift stay within 0.03% of the transistor runs' figures in the table of results.
 
-None of these runs was repeated after the sequencer gained its FRAME pins and moved SEL a period into the
+The analog core's current work (commit 5b49fb4) changed the bias loop and the comparator's diode. Of these
+runs only `make mismatch-corners` was repeated on it (24 min 45 s, 56.2 min of user CPU at JOBS=3); the
+trim-code, crossing and model-record runs, and the crossings' currents below, are from the netlists before it and
+were not repeated for lack of time. CI's temperature drift at ff_hot (code 8) moved from 0.107 to 0.104 % with
+the change, and its model rows by at most 0.7 ns of delay and 0.002 % FS.
+
+Before that, none of these runs was repeated after the sequencer gained its FRAME pins and moved SEL a period into the
 reset, or after the logic's work on its current, which changed the RTL's clock gates and the flow but no
 output at any clock (the sequencer bench and the gate-level frame check that), and left every analog row of
 CI unchanged. The transistor runs set N = 4 at the pins as before, and a swap now leaves the select gates apart for a
@@ -336,30 +355,30 @@ those two corners to the converter's configuration).
 ### Block benches
 
 These benches are not rows of the specification. `make blocks` runs them with `signoff sim` at each corner (the
-drawn cells extracted).
+drawn cells extracted). The figures are from its run on commit 5b49fb4 (5 min 20 s).
 
 | bench.figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator.td_2p_1v08_ns (delay at the 2 pF slope, 1.08 V) | 14.73 | 16.44 | 13.20 |
-| comparator.td_2p_1v32_ns | 14.15 | 15.56 | 12.79 |
-| comparator.td_12p_1v08_ns (delay at the 12 pF slope) | 12.13 | 17.58 | 4.73 |
-| comparator.td_12p_1v32_ns | 8.29 | 12.94 | 0.79 |
-| comparator.idd_ua | 6.12 | 6.11 | 6.10 |
+| comparator.td_2p_1v08_ns (delay at the 2 pF slope, 1.08 V) | 15.15 | 16.82 | 13.66 |
+| comparator.td_2p_1v32_ns | 14.58 | 15.94 | 13.25 |
+| comparator.td_12p_1v08_ns (delay at the 12 pF slope) | 12.10 | 17.61 | 4.27 |
+| comparator.td_12p_1v32_ns | 8.22 | 12.95 | 0.22 |
+| comparator.idd_ua (bias 0.25 uA, as the loop's sink gives it at tt) | 5.47 | 5.57 | 5.31 |
 | switches.rsw_sens_ohm (select gate at 0.3 V; rsw_ref_ohm is equal) | 323 | 658 | 235 |
 | switches.reset_residual_mv (12.3 pF after 500 ns of reset) | 0.27 | 0.35 | 0.26 |
 | switches.release_charge_fc | 0.062 | -0.010 | 0.152 |
 | ref_array.cref_code0_pf | 10.435 | 11.467 | 9.404 |
 | ref_array.cref_code8_pf | 12.031 | 13.221 | 10.841 |
 | ref_array.cref_code15_pf | 13.427 | 14.755 | 12.099 |
-| loop_gain.pm_deg | 74.59 | 75.25 | 74.40 |
-| loop_gain.ugf_khz | 581 | 553 | 579 |
-| loop_gain.dc_gain_db | 35.2 | 34.4 | 36.2 |
-| supply_ramp.high_pct (master current during a 1.2 V/ms rise, against settled) | +0.0007 | +0.0001 | +0.0006 |
-| supply_ramp.low_pct | -0.0024 | -0.0028 | -0.0038 |
-| supply_step.ramp_change_pct (largest change of a ramp, 0.12 V step in 1 us) | 0.088 | 0.090 | 0.066 |
+| loop_gain.pm_deg | 69.46 | 70.45 | 69.11 |
+| loop_gain.ugf_khz | 598 | 565 | 601 |
+| loop_gain.dc_gain_db | 35.1 | 34.4 | 36.0 |
+| supply_ramp.high_pct (master current during a 1.2 V/ms rise, against settled) | +0.0006 | +0.0005 | +0.0005 |
+| supply_ramp.low_pct | -0.0040 | -0.0048 | -0.0037 |
+| supply_step.ramp_change_pct (largest change of a ramp, 0.12 V step in 1 us) | 0.079 | 0.079 | 0.062 |
 
 The comparator's delay at the 2 pF slope changes by at most 0.88 ns from 1.08 to 1.32 V. Its slope-independent
-part, the intercept of delay against capacitance, moves by 0.18, 0.02 and 0.40 ns at tt, ss_cold and ff_hot. The
+part, the intercept of delay against capacitance, moves by 0.19, 0.01 and 0.43 ns at tt, ss_cold and ff_hot. The
 extraction leaves out the coupling between the comparator's interleaved load resistors (a 'tool:' row in
 signoff/pending). `python3 -m knitratio.coupling CORNER` puts it back on the schematic comparator and adds
 1.14 ns (tt) and 1.32 ns (ss_cold) to the 2 pF delay, within 0.015 ns the same at both supplies.
@@ -394,13 +413,15 @@ otherwise idle machine). One whole_ip run took 1910 s, with 1908 s of user and 2
 signoff sim signoff/knitratio.toml whole_ip --corner tt --samples 0 -j 1` on commit 4d6fccf), most of it the
 transient on one thread. Its minutes are set to 48, 1.5 times that.
 
-The whole of CI (.ci/run on a clean clone of commit 79e093c, with an empty HOME and CI=true, on 8 cores) took
-2787 s, of which the four sign-off runs took 2681 s with 159.3 min of user and 3.4 min of system CPU time in
-their processes. The whole run used 161.1 min of user and 3.4 min of system time (bash's `time` around
-.ci/run), so on a machine with 2 cores the same CI needs about 82 min. The whole_ip bench sets the length of the
-run on 8 cores: it ran from about 10 to 39 minutes into CI, its transient 28 minutes of that. The rest is mostly
+The whole of CI (.ci/run on a clean clone of commit 5b49fb4, with an empty HOME and CI=true, on 8 cores) took
+2578 s, of which the four sign-off runs took 2490 s with 124.1 min of user and 2.9 min of system CPU time in
+their processes. The whole run used 125.6 min of user and 3.0 min of system time (bash's `time` around
+.ci/run), so on a machine with 2 cores the same CI needs about 64 min. 184 tests passed, the comparator, mirror
+and switches each got SIGNOFF PASS, and knitratio got SIGNOFF PASS with 20 of 20 rows met and 3 of 3 faults
+caught (377 s). The whole_ip bench sets the length of the run on 8 cores: it ran from about 10 to 37 minutes
+into CI. The rest is mostly
 the mismatch rows' 30 convert runs, the linearity, supply, temperature, startup and model benches at three
-corners, and the planted faults (436 s, most of it the model bench rerun at three corners with the
+corners, and the planted faults (377 s, most of it the model bench rerun at three corners with the
 comparator-bias fault). The model bench takes about 4 CPU minutes a corner, half of it the two transistor
 frames, and the flow about a minute, which the flow, sequencer and whole_ip benches each run.
 
