@@ -28,7 +28,7 @@ xstage1_cap stage1 VSS cap_cmim w=25.5u l=25.5u
 * The driver sinks 0.29 uA at tt from a PMOS diode on PB, which the master mirrors at four times
 * the width. The driver runs at the loads' current density, so stage1 still rests at the diode's
 * voltage. Driver and diode share one current, so their gm ratio and the crossover stay where they
-* were at 0.5 uA; only the pole at PB moves down, which cost 5 degrees of phase margin.
+* were at 0.5 uA; only the pole at PB moves down, which cost 4 degrees of phase margin at tt.
 * No copy of PB may load stage1 or PB here: it would close a positive loop with a gain near one.
 xdriver drive stage1 VSS VSS sg13_lv_nmos w=0.75u l=12u
 * Cascoded because an NMOS of this kit has gm/gds near 50 at any length, and a 0.12 V supply

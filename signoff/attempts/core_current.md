@@ -56,7 +56,9 @@ comparator's diode is 1u (half) on a two-finger sink (0.23, 0.26 and 0.31 uA), a
 again with it. The PMOS diodes of PC and PCO keep their VSG at 0.12 uA with l=20u in place of 8u. Its runs:
 
 - convert at tt: idd_ua 8.6398, ratio_error_pct 0.7278 (0.726 before).
-- loop_gain: pm_deg 70.43, 69.44 and 69.09 at ss_cold, tt and ff_hot (75.3, 74.6 and 74.4 before).
+- loop_gain: pm_deg 70.43, 69.44 and 69.09 at ss_cold, tt and ff_hot (75.3, 74.6 and 74.4 before). With the
+  driver and its PB diode at their old sizes and every other change in place, loop_gain at tt gave 73.64, so the
+  halved driver costs about 4 degrees and the copies about 1.
 - comparator's sign-off: SIGNOFF PASS, its bench at 0.25 uA giving 16.82, 15.15 and 13.66 ns at 1.08 V and
   15.94, 14.58 and 13.25 ns at 1.32 V (16.43, 14.71 and 13.19 ns at 1.08 V before, at 0.5 uA into 2u). The
   step from 1.08 to 1.32 V stays 0.88 ns at ss_cold.
