@@ -12,7 +12,9 @@ vsupply supply 0 {vsup}
 rsupply supply vdd 1
 vsense vdd vdd_cmp 0
 
-* bias current, as the bias loop's sink draws it
+* bias current from an ideal source at every corner: 0.25 uA, near the 0.26 uA that the bias loop's
+* sink draws at tt (0.23 at ss_cold, 0.31 at ff_hot). The converter's benches and the model bench run
+* the comparator on the loop's own sink.
 ibias ibias 0 0.25u
 
 * threshold with the bias loop's decoupling
