@@ -41,7 +41,9 @@ fault and not as a pressure. The shortest legal ramp, 2 pF and the pad at ff_hot
 
 A ramp time is measured from the falling edge of the reset gate drive to the rising edge of CMP, both at half
 the supply. At tt a 5 pF sensor gives Tsens = 1.6084 us and the reference at code 8 gives Tref = 3.6226 us
-(convert bench). A product frame of 64 ramps of each capacitor lasts 0.4 to 0.7 ms.
+(convert bench). A product frame of 64 ramps of each capacitor lasts 0.4 to 0.7 ms. The first frame after RST_N
+rises holds the ramps that come before the first good ramp (see Characteristics), so it reads wrong with FAULT
+low and must be discarded.
 
 .. image:: frame.png
 

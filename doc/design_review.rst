@@ -8,8 +8,8 @@ to 10 come from the plan. Rows R1 to R10 come from the first circuit: its netlis
 waveforms of a convert run at tt with the bias nodes saved, and operating points at the corners' extremes. Rows
 D1 to D6 come from the converter with its comparator, mirror and switches drawn, rows P1 to P5 from the plan
 for the IP's power, the drawn core and the modes, rows S1 to S5 from the clock-gated sequencer, rows W1 to W5
-from the plan for the IP's current on transistors, and row N1 from a first run in a new clone (below). The
-last column names the test or run that covers each finding.
+from the plan for the IP's current on transistors, row N1 from a first run in a new clone and row N2 from a
+power-on run (below). The last column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -485,3 +485,9 @@ Tried as a new user would
      - Every target that runs a bench builds what that bench reads. ``make convert`` runs the frame as the
        bench frame, which no row judges, so a missed row can't stop it (``make test`` judges the rows).
      - .ci/run runs ``make convert`` on the clean clone before ``make test``.
+   * - N2
+     - At ss_cold the first frame after RST_N, holding the start-up ramps, reads 5.0 % high with FAULT low;
+       no document said so.
+     - wrong reading, no flag
+     - Datasheet and README: discard that frame.
+     - Documents only.

@@ -30,8 +30,9 @@ other, one period into the next reset, so that the two select gates are never on
 FRAME pins: 64 in the product, with the pins tied low, and 4 in the transistor runs. A ramp that has not ended after 64 cycles (8 us) raises FAULT and the sequence
 goes on, so a shorted sensor never stops the reference ramps. A ramp that ends within three periods of its
 release raises FAULT too, so an open SENS pin (whose ramps last 0.12 us) reads as a fault and not as a pressure.
-The sequencer is clock-gated: only the comparator synchroniser, a 3-bit divider and one of the kit's latch clock
-gates run on the free clock, behind one clock buffer.
+The first frame after RST_N rises holds the ramps that come before the first good ramp (see Results), so it reads
+wrong with FAULT low and must be discarded. The sequencer is clock-gated: only the comparator synchroniser, a
+3-bit divider and one of the kit's latch clock gates run on the free clock, behind one clock buffer.
 
 | pin | direction | function |
 |---|---|---|
