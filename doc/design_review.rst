@@ -486,8 +486,7 @@ Tried as a new user would
        bench frame, which no row judges, so a missed row can't stop it (``make test`` judges the rows).
      - .ci/run runs ``make convert`` on the clean clone before ``make test``.
    * - N2
-     - At ss_cold the first frame after RST_N, holding the start-up ramps, reads 5.0 % high with FAULT low;
-       no document said so.
+     - The first frame after RST_N holds start-up ramps and reads wrong with FAULT low; no document said so.
      - wrong reading, no flag
-     - Datasheet and README: discard that frame.
-     - Documents only.
+     - Datasheet and README: discard it.
+     - No bench; the startup bench times only the first good ramp.
